@@ -1,0 +1,46 @@
+# hoard-ember: build, benches and checks.
+# `make coldstart` runs the main job (the cold start at typical) and draws docs/coldstart_tt.png;
+# `make test` runs the tests: pytest on the measurement package, then signoff on each configuration.
+# Both start with `make setup`, which installs the Python packages the project imports.
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/hoard_ember.toml
+BENCH ?= ring
+CORNER ?= tt
+export TMPDIR ?= /tmp
+
+.PHONY: setup test pytest signoff pending coldstart pulse_gen sim clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+# signoff's own verdict; only its last line SIGNOFF PASS is a sign-off (OPEN: every miss is listed pending)
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending: open items ----"
+	@cat signoff/pending
+
+test: pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+# the main job: the whole macro from cold at typical, 100 mV through 27 ohm, and its plot
+coldstart: setup
+	signoff sim $(CONFIG) coldstart --corner tt --samples 0
+	$(PYTHON) -m hoard.figures coldstart build/signoff/hoard_ember.sim.coldstart/spec/coldstart/tt/coldstart.txt docs/coldstart_tt.png
+
+# the pulse generator at four supply levels (no row uses it, so signoff run does not)
+pulse_gen: setup
+	signoff sim $(CONFIG) pulse_gen --corner $(CORNER) --samples 0
+
+# one bench at one corner while designing: make sim BENCH=race CORNER=ss_cold
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+* clamp: the pump output at the highest input (rows pump_clamp, clamp_stability; design review R9)
+* Circuit: the charger (core, clock drivers, pump, clamp) with the detector on VP, fed by the TEG model; run at
+* the row's vdd (0.3 V). Start: the pump ladder graded toward a 1.25 V output (node k at VIN + k (1.25 - VIN)
+* / 18, VP at 1.1 V) so the run reaches the clamp's equilibrium in a few ms; every other node at 0 V; TEG step
+* with a 10 us edge. Alone beside it, a second clamp instance held at 0.8 V through a 1 kohm bench source
+* gives the clamp's leak at 0.8 V (i_leak_800mv_na), at the same corner.
+* Figures: vp_max_v (highest VP of the run), vp_ripple_mv (VP peak-to-peak over the last 20 main-ring
+* periods; post script), i_leak_800mv_na.
+.include $ROOT/cells/main_ring.spice
+.include $ROOT/cells/clk_driver.spice
+.include $ROOT/cells/core.spice
+.include $ROOT/cells/charger.spice
+.include $ROOT/benches/parts.spice
+.param vpre=1.1 vtop=1.25
+xteg vin 0 teg_src
+xdut vin 0 vp sf fs charger
+xdet vp en 0 detector
+xcen en 0 cap_cmim w=6.3u l=6.3u
+* the leak at 0.8 V: 0.8 V rising in 10 us, 1 kohm, ammeter, clamp
+vlk lks 0 pwl(0 0 10u 0.8)
+rlk lks lkm 1k
+vilk lkm lk 0
+xclk lk 0 clamp
+.ic v(vp)={vpre}
+.ic v(xdut.xpump.n1)={vdd+1*(vtop-vdd)/18} v(xdut.xpump.n2)={vdd+2*(vtop-vdd)/18} v(xdut.xpump.n3)={vdd+3*(vtop-vdd)/18}
+.ic v(xdut.xpump.n4)={vdd+4*(vtop-vdd)/18} v(xdut.xpump.n5)={vdd+5*(vtop-vdd)/18} v(xdut.xpump.n6)={vdd+6*(vtop-vdd)/18}
+.ic v(xdut.xpump.n7)={vdd+7*(vtop-vdd)/18} v(xdut.xpump.n8)={vdd+8*(vtop-vdd)/18} v(xdut.xpump.n9)={vdd+9*(vtop-vdd)/18}
+.ic v(xdut.xpump.n10)={vdd+10*(vtop-vdd)/18} v(xdut.xpump.n11)={vdd+11*(vtop-vdd)/18} v(xdut.xpump.n12)={vdd+12*(vtop-vdd)/18}
+.ic v(xdut.xpump.n13)={vdd+13*(vtop-vdd)/18} v(xdut.xpump.n14)={vdd+14*(vtop-vdd)/18} v(xdut.xpump.n15)={vdd+15*(vtop-vdd)/18}
+.ic v(xdut.xpump.n16)={vdd+16*(vtop-vdd)/18} v(xdut.xpump.n17)={vdd+17*(vtop-vdd)/18} v(xdut.xpump.n18)={vdd+18*(vtop-vdd)/18}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(vp) v(xdut.xcore.xring.n0) i(vilk)
+tran 0.2u 4m 0 0.5u uic
+meas tran ilk avg i(vilk) from=3m to=4m
+let i_leak_800mv_na = ilk*1e9
+echo "i_leak_800mv_na = $&i_leak_800mv_na"
+let vin = v(vin)
+let vp = v(vp)
+let n0 = v(xdut.xcore.xring.n0)
+wrdata clamp.txt vin vp n0
+.endc
+.end

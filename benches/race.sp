@@ -1,0 +1,38 @@
+* race: the corner race from cold (design review R3, R4)
+* Circuit: the charger (core, clock drivers, pump, clamp) with the detector on VP as its next stage (EN loaded
+* by 60 fF for the pulse generator's enable gates), fed by the TEG model through its series resistance.
+* Start: every node at 0 V (uic), TEG step with a 10 us edge. The run lasts 60 ms: at least 30 ms past the
+* hand-over at tt (the post script checks the margin and reports flags = 0 when it is short).
+* Figures (post script): flags (latched flags, counted only once all three race rings swing < 10 mV; 0 while
+* any runs), winner (0 tt, 1 sf, 2 fs, -1 none or several), t_race_ms (first flag latched), t_handover_ms
+* (the winner ring's last swing), vl_min_v (least VL after the hand-over).
+.include $ROOT/cells/main_ring.spice
+.include $ROOT/cells/clk_driver.spice
+.include $ROOT/cells/core.spice
+.include $ROOT/cells/charger.spice
+.include $ROOT/benches/parts.spice
+xteg vin 0 teg_src
+xdut vin 0 vp sf fs charger
+xdet vp en 0 detector
+xcen en 0 cap_cmim w=6.3u l=6.3u
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(vp) v(sf) v(fs) v(xdut.xcore.xrace.qt) v(xdut.xcore.xrace.vl) v(xdut.xcore.xrace.rt0) v(xdut.xcore.xrace.rs0) v(xdut.xcore.xrace.rf0) v(xdut.xcore.xrace.fpt) v(xdut.xcore.xrace.fps) v(xdut.xcore.xrace.fpf)
+tran 2u 60m 0 4u uic
+let vin = v(vin)
+let vp = v(vp)
+let sf = v(sf)
+let fs = v(fs)
+let qt = v(xdut.xcore.xrace.qt)
+let vl = v(xdut.xcore.xrace.vl)
+let rt0 = v(xdut.xcore.xrace.rt0)
+let rs0 = v(xdut.xcore.xrace.rs0)
+let rf0 = v(xdut.xcore.xrace.rf0)
+let fpt = v(xdut.xcore.xrace.fpt)
+let fps = v(xdut.xcore.xrace.fps)
+let fpf = v(xdut.xcore.xrace.fpf)
+wrdata race.txt vin vp sf fs qt vl rt0 rs0 rf0 fpt fps fpf
+.endc
+.end

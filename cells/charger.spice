@@ -1,0 +1,50 @@
+* charger: the macro's front end, from the TEG to the pump output VP.
+* Ports: VIN (TEG side), VSS, VP (pump output, with its reservoir and clamp), SF, FS (latched flags).
+* Core (main ring + corner race), one clock driver per pump stage (odd stages on P, even on PB), the Dickson
+* pump with its reservoir, and the clamp. The race, ring and clamp benches load this level; hoard_ember adds
+* the detector and the pulse generator.
+.subckt charger VIN VSS VP SF FS
+xcore VIN VSS VP SF FS P PB core
+xdrv1 P CK1 VIN VSS SF FS clk_driver
+xdrv2 PB CK2 VIN VSS SF FS clk_driver
+xdrv3 P CK3 VIN VSS SF FS clk_driver
+xdrv4 PB CK4 VIN VSS SF FS clk_driver
+xdrv5 P CK5 VIN VSS SF FS clk_driver
+xdrv6 PB CK6 VIN VSS SF FS clk_driver
+xdrv7 P CK7 VIN VSS SF FS clk_driver
+xdrv8 PB CK8 VIN VSS SF FS clk_driver
+xdrv9 P CK9 VIN VSS SF FS clk_driver
+xdrv10 PB CK10 VIN VSS SF FS clk_driver
+xdrv11 P CK11 VIN VSS SF FS clk_driver
+xdrv12 PB CK12 VIN VSS SF FS clk_driver
+xdrv13 P CK13 VIN VSS SF FS clk_driver
+xdrv14 PB CK14 VIN VSS SF FS clk_driver
+xdrv15 P CK15 VIN VSS SF FS clk_driver
+xdrv16 PB CK16 VIN VSS SF FS clk_driver
+xdrv17 P CK17 VIN VSS SF FS clk_driver
+xdrv18 PB CK18 VIN VSS SF FS clk_driver
+xpump VIN VP VSS CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CK16 CK17 CK18 pump
+xclamp VP VSS clamp
+* estimated wire loads of the long nets until drawn: the two tap lines 20 fF, each stage clock 20 fF, VP 50 fF
+cwp P VSS 20f
+cwpb PB VSS 20f
+cwvp VP VSS 50f
+cwck1 CK1 VSS 20f
+cwck2 CK2 VSS 20f
+cwck3 CK3 VSS 20f
+cwck4 CK4 VSS 20f
+cwck5 CK5 VSS 20f
+cwck6 CK6 VSS 20f
+cwck7 CK7 VSS 20f
+cwck8 CK8 VSS 20f
+cwck9 CK9 VSS 20f
+cwck10 CK10 VSS 20f
+cwck11 CK11 VSS 20f
+cwck12 CK12 VSS 20f
+cwck13 CK13 VSS 20f
+cwck14 CK14 VSS 20f
+cwck15 CK15 VSS 20f
+cwck16 CK16 VSS 20f
+cwck17 CK17 VSS 20f
+cwck18 CK18 VSS 20f
+.ends charger

@@ -1,0 +1,70 @@
+* pump: Dickson charge pump from VDD (the TEG side) to VP, with the reservoir Cvp.
+* Ports: VDD VP VSS CK1..CK18 (odd stages on the P phase, even on PB).
+* 18 stages of 10 pF (cap_cmim 81.6u x 81.6u, 1.5 fF/um2): Voc about VIN + 18 x (swing - drop) >= 1.0 V.
+* Transfer devices: PMOS, each in its own n-well tied to its downstream node, gate on that node too, so a
+* reverse-biased device sits at Vgs = 0 (PMOS, not NMOS: an NMOS in the p-substrate would lose 0.1-0.3 V of
+* threshold to body effect at the upper stages). 60u/0.13u in 12 fingers of 5u: the shortest PMOS is the
+* strongest at |Vgs| < 0.1 V (0.195 nA/um tt at 100 mV) and one 60u device passes a stage's 0.2 pC in a
+* fraction of a half period; its 0.1 pF of gate and junctions costs 2% of the stage coupling.
+* Cvp = 200 pF (cap_cmim 365u x 365u): holds the first burst of the pulse generator between Vdet and release.
+* Junction areas and perimeters: the kit's subcircuits compute them from w and ng (left so here).
+.subckt pump VDD VP VSS CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CK16 CK17 CK18
+xt1 n1 n1 VDD n1 sg13_lv_pmos w=400u l=0.13u ng=80
+xc1 n1 CK1 cap_cmim w=81.6u l=81.6u
+xt2 n2 n2 n1 n2 sg13_lv_pmos w=400u l=0.13u ng=80
+xc2 n2 CK2 cap_cmim w=81.6u l=81.6u
+xt3 n3 n3 n2 n3 sg13_lv_pmos w=400u l=0.13u ng=80
+xc3 n3 CK3 cap_cmim w=81.6u l=81.6u
+xt4 n4 n4 n3 n4 sg13_lv_pmos w=400u l=0.13u ng=80
+xc4 n4 CK4 cap_cmim w=81.6u l=81.6u
+xt5 n5 n5 n4 n5 sg13_lv_pmos w=400u l=0.13u ng=80
+xc5 n5 CK5 cap_cmim w=81.6u l=81.6u
+xt6 n6 n6 n5 n6 sg13_lv_pmos w=400u l=0.13u ng=80
+xc6 n6 CK6 cap_cmim w=81.6u l=81.6u
+xt7 n7 n7 n6 n7 sg13_lv_pmos w=400u l=0.13u ng=80
+xc7 n7 CK7 cap_cmim w=81.6u l=81.6u
+xt8 n8 n8 n7 n8 sg13_lv_pmos w=400u l=0.13u ng=80
+xc8 n8 CK8 cap_cmim w=81.6u l=81.6u
+xt9 n9 n9 n8 n9 sg13_lv_pmos w=400u l=0.13u ng=80
+xc9 n9 CK9 cap_cmim w=81.6u l=81.6u
+xt10 n10 n10 n9 n10 sg13_lv_pmos w=400u l=0.13u ng=80
+xc10 n10 CK10 cap_cmim w=81.6u l=81.6u
+xt11 n11 n11 n10 n11 sg13_lv_pmos w=400u l=0.13u ng=80
+xc11 n11 CK11 cap_cmim w=81.6u l=81.6u
+xt12 n12 n12 n11 n12 sg13_lv_pmos w=400u l=0.13u ng=80
+xc12 n12 CK12 cap_cmim w=81.6u l=81.6u
+xt13 n13 n13 n12 n13 sg13_lv_pmos w=400u l=0.13u ng=80
+xc13 n13 CK13 cap_cmim w=81.6u l=81.6u
+xt14 n14 n14 n13 n14 sg13_lv_pmos w=400u l=0.13u ng=80
+xc14 n14 CK14 cap_cmim w=81.6u l=81.6u
+xt15 n15 n15 n14 n15 sg13_lv_pmos w=400u l=0.13u ng=80
+xc15 n15 CK15 cap_cmim w=81.6u l=81.6u
+xt16 n16 n16 n15 n16 sg13_lv_pmos w=400u l=0.13u ng=80
+xc16 n16 CK16 cap_cmim w=81.6u l=81.6u
+xt17 n17 n17 n16 n17 sg13_lv_pmos w=400u l=0.13u ng=80
+xc17 n17 CK17 cap_cmim w=81.6u l=81.6u
+xt18 n18 n18 n17 n18 sg13_lv_pmos w=400u l=0.13u ng=80
+xc18 n18 CK18 cap_cmim w=81.6u l=81.6u
+* output device, as the transfer devices
+xto VP VP n18 VP sg13_lv_pmos w=400u l=0.13u ng=80
+xcvp VP VSS cap_cmim w=316u l=316u
+* estimated wire load of each ladder node, 5 fF (long runs across the capacitor array)
+cw1 n1 VSS 5f
+cw2 n2 VSS 5f
+cw3 n3 VSS 5f
+cw4 n4 VSS 5f
+cw5 n5 VSS 5f
+cw6 n6 VSS 5f
+cw7 n7 VSS 5f
+cw8 n8 VSS 5f
+cw9 n9 VSS 5f
+cw10 n10 VSS 5f
+cw11 n11 VSS 5f
+cw12 n12 VSS 5f
+cw13 n13 VSS 5f
+cw14 n14 VSS 5f
+cw15 n15 VSS 5f
+cw16 n16 VSS 5f
+cw17 n17 VSS 5f
+cw18 n18 VSS 5f
+.ends pump

@@ -1,0 +1,35 @@
+# Design conventions
+
+How cells and benches are written in hoard-ember, and the traps of the kit met here.
+
+## Cells
+- One block a file under cells/, a hand-written SPICE subcircuit on the IHP SG13G2 kit: sg13_lv_nmos and
+  sg13_lv_pmos (PSP, subcircuit pins d g s b), cap_cmim (PLUS MINUS), rppd and rhigh (1 2 bn), the kit's
+  diodes and schottky_nbl1 (A C S). No ideal source, switch, delay, controlled source or amplifier inside or
+  between the blocks.
+- Every device has the reason for its size in a comment beside it.
+- A MOS finger is at most 10 um wide (the model's range; wider fingers give wrong currents without a
+  warning): wide devices are written with ng fingers of at most 5 um.
+- The kit's MOS subcircuits compute junction areas and perimeters (as, ad, ps, pd) from w and ng when they
+  are not given; the cells leave them so. Long nets carry estimated wire loads as small capacitors, marked
+  as estimates, until the block is drawn.
+- SPICE is case-blind: an inner node never shares a name with a port (fs and FS are one node).
+
+## Benches
+- Plain ngspice decks under benches/, run by `signoff`, which prepends the corner's models, `.temp`,
+  `.param vdd=...`, the corner parameters (rteg, lind, qind, fqind, cout, rload, vclamp) and the leaf cells
+  listed in signoff/hoard_ember.toml. A deck loads no model itself; it includes the levels above the leaf
+  cells with `.include $ROOT/cells/NAME.spice` and the bench parts with `.include $ROOT/benches/parts.spice`.
+- Bench parts (TEG, inductor, output network) are models of what sits outside the IP; signals and supplies
+  reach a block through a real source impedance with real edges, and each block is loaded by its next stage.
+- Every bench starts from a transient with the supplies rising (`tran ... uic`, the TEG stepping with a
+  10 us edge), never from an operating point: a failed operating point silently becomes a transient one.
+- One thread per ngspice run (`set num_threads=1`); only the vectors a bench needs are saved.
+- Figures are printed as `name = number` (.meas, echo) or by the bench's post script (`python3 -m
+  hoard.post BENCH`, which reads the deck's wrdata file). A failed .meas keeps its old value: a name is never
+  reused after a measurement that may fail.
+- While designing, one bench at one corner: `make sim BENCH=ring CORNER=tt` (signoff sim).
+
+## Style and language
+Everything in the project is in English. Figures in the docs name the run that made them and say whether
+they come from the model, the schematic or an extracted layout.
