@@ -6,7 +6,7 @@
 * Run 1: the TEG held off (it steps at 1 s), xdm's VP ramped from 0.3 V to 0.95 V over 13 ms through 1 Mohm
 * into 20 pF; the detect voltage is VP where xdm's EN first passes half of VP.
 * Run 2: VP pre-set to that detect voltage less 30 mV and each pump ladder node k to its graded state VIN + k
-* (VP - VIN) / 18 (design review R8, first cut of the loaded state); every other node at 0 V; the TEG steps
+* (VP - VIN) / 24 (design review R8, first cut of the loaded state); every other node at 0 V; the TEG steps
 * at t = 0 with a 10 us edge. The run stops once VOUT is 0.2 V past VP (clearly past the take-over) or at
 * 40 ms.
 * Figures: vdet_fire_v (run 1); from the post script: cycles (main-ring cycles from the TEG step to the first
@@ -34,13 +34,15 @@ xcenm enm 0 cap_cmim w=6.3u l=6.3u
 bdm ddm 0 v=v(enm)-0.5*v(vdm)
 * bench probe for the stop condition only (reads two nodes, loads none)
 bdto dto 0 v=v(vout)-v(xdut.vp)
-.ic v(xdut.vp)={vpre}
-.ic v(xdut.xchg.xpump.n1)={vdd+1*(vpre-vdd)/18} v(xdut.xchg.xpump.n2)={vdd+2*(vpre-vdd)/18} v(xdut.xchg.xpump.n3)={vdd+3*(vpre-vdd)/18}
-.ic v(xdut.xchg.xpump.n4)={vdd+4*(vpre-vdd)/18} v(xdut.xchg.xpump.n5)={vdd+5*(vpre-vdd)/18} v(xdut.xchg.xpump.n6)={vdd+6*(vpre-vdd)/18}
-.ic v(xdut.xchg.xpump.n7)={vdd+7*(vpre-vdd)/18} v(xdut.xchg.xpump.n8)={vdd+8*(vpre-vdd)/18} v(xdut.xchg.xpump.n9)={vdd+9*(vpre-vdd)/18}
-.ic v(xdut.xchg.xpump.n10)={vdd+10*(vpre-vdd)/18} v(xdut.xchg.xpump.n11)={vdd+11*(vpre-vdd)/18} v(xdut.xchg.xpump.n12)={vdd+12*(vpre-vdd)/18}
-.ic v(xdut.xchg.xpump.n13)={vdd+13*(vpre-vdd)/18} v(xdut.xchg.xpump.n14)={vdd+14*(vpre-vdd)/18} v(xdut.xchg.xpump.n15)={vdd+15*(vpre-vdd)/18}
-.ic v(xdut.xchg.xpump.n16)={vdd+16*(vpre-vdd)/18} v(xdut.xchg.xpump.n17)={vdd+17*(vpre-vdd)/18} v(xdut.xchg.xpump.n18)={vdd+18*(vpre-vdd)/18}
+.ic v(xdut.vp)={vpre} v(xdut.xchg.xpump.xcvp.1)={vpre} v(xdut.xpg.enb)={vpre}
+.ic v(xdut.xchg.xpump.n1)={vdd+1*(vpre-vdd)/24} v(xdut.xchg.xpump.xc1.1)={vdd+1*(vpre-vdd)/24} v(xdut.xchg.xpump.n2)={vdd+2*(vpre-vdd)/24} v(xdut.xchg.xpump.xc2.1)={vdd+2*(vpre-vdd)/24} v(xdut.xchg.xpump.n3)={vdd+3*(vpre-vdd)/24} v(xdut.xchg.xpump.xc3.1)={vdd+3*(vpre-vdd)/24}
+.ic v(xdut.xchg.xpump.n4)={vdd+4*(vpre-vdd)/24} v(xdut.xchg.xpump.xc4.1)={vdd+4*(vpre-vdd)/24} v(xdut.xchg.xpump.n5)={vdd+5*(vpre-vdd)/24} v(xdut.xchg.xpump.xc5.1)={vdd+5*(vpre-vdd)/24} v(xdut.xchg.xpump.n6)={vdd+6*(vpre-vdd)/24} v(xdut.xchg.xpump.xc6.1)={vdd+6*(vpre-vdd)/24}
+.ic v(xdut.xchg.xpump.n7)={vdd+7*(vpre-vdd)/24} v(xdut.xchg.xpump.xc7.1)={vdd+7*(vpre-vdd)/24} v(xdut.xchg.xpump.n8)={vdd+8*(vpre-vdd)/24} v(xdut.xchg.xpump.xc8.1)={vdd+8*(vpre-vdd)/24} v(xdut.xchg.xpump.n9)={vdd+9*(vpre-vdd)/24} v(xdut.xchg.xpump.xc9.1)={vdd+9*(vpre-vdd)/24}
+.ic v(xdut.xchg.xpump.n10)={vdd+10*(vpre-vdd)/24} v(xdut.xchg.xpump.xc10.1)={vdd+10*(vpre-vdd)/24} v(xdut.xchg.xpump.n11)={vdd+11*(vpre-vdd)/24} v(xdut.xchg.xpump.xc11.1)={vdd+11*(vpre-vdd)/24} v(xdut.xchg.xpump.n12)={vdd+12*(vpre-vdd)/24} v(xdut.xchg.xpump.xc12.1)={vdd+12*(vpre-vdd)/24}
+.ic v(xdut.xchg.xpump.n13)={vdd+13*(vpre-vdd)/24} v(xdut.xchg.xpump.xc13.1)={vdd+13*(vpre-vdd)/24} v(xdut.xchg.xpump.n14)={vdd+14*(vpre-vdd)/24} v(xdut.xchg.xpump.xc14.1)={vdd+14*(vpre-vdd)/24} v(xdut.xchg.xpump.n15)={vdd+15*(vpre-vdd)/24} v(xdut.xchg.xpump.xc15.1)={vdd+15*(vpre-vdd)/24}
+.ic v(xdut.xchg.xpump.n16)={vdd+16*(vpre-vdd)/24} v(xdut.xchg.xpump.xc16.1)={vdd+16*(vpre-vdd)/24} v(xdut.xchg.xpump.n17)={vdd+17*(vpre-vdd)/24} v(xdut.xchg.xpump.xc17.1)={vdd+17*(vpre-vdd)/24} v(xdut.xchg.xpump.n18)={vdd+18*(vpre-vdd)/24} v(xdut.xchg.xpump.xc18.1)={vdd+18*(vpre-vdd)/24}
+.ic v(xdut.xchg.xpump.n19)={vdd+19*(vpre-vdd)/24} v(xdut.xchg.xpump.xc19.1)={vdd+19*(vpre-vdd)/24} v(xdut.xchg.xpump.n20)={vdd+20*(vpre-vdd)/24} v(xdut.xchg.xpump.xc20.1)={vdd+20*(vpre-vdd)/24} v(xdut.xchg.xpump.n21)={vdd+21*(vpre-vdd)/24} v(xdut.xchg.xpump.xc21.1)={vdd+21*(vpre-vdd)/24}
+.ic v(xdut.xchg.xpump.n22)={vdd+22*(vpre-vdd)/24} v(xdut.xchg.xpump.xc22.1)={vdd+22*(vpre-vdd)/24} v(xdut.xchg.xpump.n23)={vdd+23*(vpre-vdd)/24} v(xdut.xchg.xpump.xc23.1)={vdd+23*(vpre-vdd)/24} v(xdut.xchg.xpump.n24)={vdd+24*(vpre-vdd)/24} v(xdut.xchg.xpump.xc24.1)={vdd+24*(vpre-vdd)/24}
 .control
 set num_threads=1
 set wr_singlescale

@@ -19,11 +19,13 @@ cw A B 2p
 
 * Output network: storage capacitor {cout}, load {rload}, and a bench-only clamp that holds VOUT near
 * {vclamp}: a sharp diode (emission coefficient 0.1, about 70 mV over vclamp at 1 mA) into a stiff
-* source at {vclamp}. It stands for the harvester's regulated output; it is not a circuit of the macro.
+* source at {vclamp}. Its saturation current is held constant over temperature (xti = 0, eg = 0):
+* with n = 0.1 the default scaling would make it a short at 70 C. It stands for the harvester's
+* regulated output; it is not a circuit of the macro.
 .subckt bench_out VOUT VSS
 cout VOUT VSS {cout}
 rload VOUT VSS {rload}
 dclamp VOUT vc dclamp_bench
 vclamp vc VSS {vclamp}
-.model dclamp_bench d(is=1e-12 n=0.1)
+.model dclamp_bench d(is=1e-12 n=0.1 xti=0 eg=0)
 .ends bench_out

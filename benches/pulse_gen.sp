@@ -39,7 +39,7 @@ foreach mv 350 500 800 1200
   let lvl = $mv/1000
   alterparam vpl = $&lvl
   reset
-  tran 20n 200u uic
+  tran 20n 300u uic
   let h = lvl/2
   * pulses 2 and 3 (the first runs while VDDP settles)
   meas tran tr2_$mv when v(xdut.gb)=$&h rise=2

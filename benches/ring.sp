@@ -1,6 +1,6 @@
 * ring: main-ring swing and frequency with its real load, after the race (row ring_swing; design review R5)
 * Circuit: the charger (core, clock drivers, pump, clamp) with the detector on VP, fed by the TEG model.
-* Start: VP pre-set to 0.4 V and each pump ladder node k to its graded state VIN + k (VP - VIN) / 18 (design
+* Start: VP pre-set to 0.4 V and each pump ladder node k to its graded state VIN + k (VP - VIN) / 24 (design
 * review R8; first cut of the loaded state), every other node at 0 V, TEG step with a 10 us edge. The race
 * runs from VL = 0 (VL fills from VP through its OR device) and latches before the window.
 * Figures (post script): vpp_mv, the least peak-to-peak of the 13 ring nodes over the last 2 ms of a 12 ms run;
@@ -15,13 +15,15 @@ xteg vin 0 teg_src
 xdut vin 0 vp sf fs charger
 xdet vp en 0 detector
 xcen en 0 cap_cmim w=6.3u l=6.3u
-.ic v(vp)={vpre}
-.ic v(xdut.xpump.n1)={vdd+1*(vpre-vdd)/18} v(xdut.xpump.n2)={vdd+2*(vpre-vdd)/18} v(xdut.xpump.n3)={vdd+3*(vpre-vdd)/18}
-.ic v(xdut.xpump.n4)={vdd+4*(vpre-vdd)/18} v(xdut.xpump.n5)={vdd+5*(vpre-vdd)/18} v(xdut.xpump.n6)={vdd+6*(vpre-vdd)/18}
-.ic v(xdut.xpump.n7)={vdd+7*(vpre-vdd)/18} v(xdut.xpump.n8)={vdd+8*(vpre-vdd)/18} v(xdut.xpump.n9)={vdd+9*(vpre-vdd)/18}
-.ic v(xdut.xpump.n10)={vdd+10*(vpre-vdd)/18} v(xdut.xpump.n11)={vdd+11*(vpre-vdd)/18} v(xdut.xpump.n12)={vdd+12*(vpre-vdd)/18}
-.ic v(xdut.xpump.n13)={vdd+13*(vpre-vdd)/18} v(xdut.xpump.n14)={vdd+14*(vpre-vdd)/18} v(xdut.xpump.n15)={vdd+15*(vpre-vdd)/18}
-.ic v(xdut.xpump.n16)={vdd+16*(vpre-vdd)/18} v(xdut.xpump.n17)={vdd+17*(vpre-vdd)/18} v(xdut.xpump.n18)={vdd+18*(vpre-vdd)/18}
+.ic v(vp)={vpre} v(xdut.xpump.xcvp.1)={vpre}
+.ic v(xdut.xpump.n1)={vdd+1*(vpre-vdd)/24} v(xdut.xpump.xc1.1)={vdd+1*(vpre-vdd)/24} v(xdut.xpump.n2)={vdd+2*(vpre-vdd)/24} v(xdut.xpump.xc2.1)={vdd+2*(vpre-vdd)/24} v(xdut.xpump.n3)={vdd+3*(vpre-vdd)/24} v(xdut.xpump.xc3.1)={vdd+3*(vpre-vdd)/24}
+.ic v(xdut.xpump.n4)={vdd+4*(vpre-vdd)/24} v(xdut.xpump.xc4.1)={vdd+4*(vpre-vdd)/24} v(xdut.xpump.n5)={vdd+5*(vpre-vdd)/24} v(xdut.xpump.xc5.1)={vdd+5*(vpre-vdd)/24} v(xdut.xpump.n6)={vdd+6*(vpre-vdd)/24} v(xdut.xpump.xc6.1)={vdd+6*(vpre-vdd)/24}
+.ic v(xdut.xpump.n7)={vdd+7*(vpre-vdd)/24} v(xdut.xpump.xc7.1)={vdd+7*(vpre-vdd)/24} v(xdut.xpump.n8)={vdd+8*(vpre-vdd)/24} v(xdut.xpump.xc8.1)={vdd+8*(vpre-vdd)/24} v(xdut.xpump.n9)={vdd+9*(vpre-vdd)/24} v(xdut.xpump.xc9.1)={vdd+9*(vpre-vdd)/24}
+.ic v(xdut.xpump.n10)={vdd+10*(vpre-vdd)/24} v(xdut.xpump.xc10.1)={vdd+10*(vpre-vdd)/24} v(xdut.xpump.n11)={vdd+11*(vpre-vdd)/24} v(xdut.xpump.xc11.1)={vdd+11*(vpre-vdd)/24} v(xdut.xpump.n12)={vdd+12*(vpre-vdd)/24} v(xdut.xpump.xc12.1)={vdd+12*(vpre-vdd)/24}
+.ic v(xdut.xpump.n13)={vdd+13*(vpre-vdd)/24} v(xdut.xpump.xc13.1)={vdd+13*(vpre-vdd)/24} v(xdut.xpump.n14)={vdd+14*(vpre-vdd)/24} v(xdut.xpump.xc14.1)={vdd+14*(vpre-vdd)/24} v(xdut.xpump.n15)={vdd+15*(vpre-vdd)/24} v(xdut.xpump.xc15.1)={vdd+15*(vpre-vdd)/24}
+.ic v(xdut.xpump.n16)={vdd+16*(vpre-vdd)/24} v(xdut.xpump.xc16.1)={vdd+16*(vpre-vdd)/24} v(xdut.xpump.n17)={vdd+17*(vpre-vdd)/24} v(xdut.xpump.xc17.1)={vdd+17*(vpre-vdd)/24} v(xdut.xpump.n18)={vdd+18*(vpre-vdd)/24} v(xdut.xpump.xc18.1)={vdd+18*(vpre-vdd)/24}
+.ic v(xdut.xpump.n19)={vdd+19*(vpre-vdd)/24} v(xdut.xpump.xc19.1)={vdd+19*(vpre-vdd)/24} v(xdut.xpump.n20)={vdd+20*(vpre-vdd)/24} v(xdut.xpump.xc20.1)={vdd+20*(vpre-vdd)/24} v(xdut.xpump.n21)={vdd+21*(vpre-vdd)/24} v(xdut.xpump.xc21.1)={vdd+21*(vpre-vdd)/24}
+.ic v(xdut.xpump.n22)={vdd+22*(vpre-vdd)/24} v(xdut.xpump.xc22.1)={vdd+22*(vpre-vdd)/24} v(xdut.xpump.n23)={vdd+23*(vpre-vdd)/24} v(xdut.xpump.xc23.1)={vdd+23*(vpre-vdd)/24} v(xdut.xpump.n24)={vdd+24*(vpre-vdd)/24} v(xdut.xpump.xc24.1)={vdd+24*(vpre-vdd)/24}
 .control
 set num_threads=1
 set wr_singlescale

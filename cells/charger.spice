@@ -23,7 +23,13 @@ xdrv15 P CK15 VIN VSS SF FS clk_driver
 xdrv16 PB CK16 VIN VSS SF FS clk_driver
 xdrv17 P CK17 VIN VSS SF FS clk_driver
 xdrv18 PB CK18 VIN VSS SF FS clk_driver
-xpump VIN VP VSS CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CK16 CK17 CK18 pump
+xdrv19 P CK19 VIN VSS SF FS clk_driver
+xdrv20 PB CK20 VIN VSS SF FS clk_driver
+xdrv21 P CK21 VIN VSS SF FS clk_driver
+xdrv22 PB CK22 VIN VSS SF FS clk_driver
+xdrv23 P CK23 VIN VSS SF FS clk_driver
+xdrv24 PB CK24 VIN VSS SF FS clk_driver
+xpump VIN VP VSS CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CK16 CK17 CK18 CK19 CK20 CK21 CK22 CK23 CK24 pump
 xclamp VP VSS clamp
 * estimated wire loads of the long nets until drawn: the two tap lines 20 fF, each stage clock 20 fF, VP 50 fF
 cwp P VSS 20f
@@ -47,4 +53,10 @@ cwck15 CK15 VSS 20f
 cwck16 CK16 VSS 20f
 cwck17 CK17 VSS 20f
 cwck18 CK18 VSS 20f
+cwck19 CK19 VSS 20f
+cwck20 CK20 VSS 20f
+cwck21 CK21 VSS 20f
+cwck22 CK22 VSS 20f
+cwck23 CK23 VSS 20f
+cwck24 CK24 VSS 20f
 .ends charger

@@ -20,8 +20,8 @@ x11 n10 n11 VDD VSS SF FS pti_inv k=1
 x12 n11 n12 VDD VSS SF FS pti_inv k=1
 x13 n12 n0 VDD VSS SF FS pti_inv k=1
 * tap buffers, taper 4-3-3: the first (k=1) doubles a ring node's load, no more (a k=3 first stage made that
-* one stage 5x slower than the others and skewed the taps); the last (k=36, 30 nA at 100 mV tt) drives the
-* nine clock-driver inputs of its phase (9 x k=8 = 72 cell inputs, about 3.2 pF) with edges near 5 us
+* one stage 5x slower than the others and skewed the taps); the last (k=64, 54 nA at 100 mV tt) drives the
+* twelve clock-driver inputs of its phase (12 x k=16 = 192 cell inputs, about 8.6 pF) with edges near 8 us
 xb1 n0 ta1 VDD VSS SF FS pti_inv k=1
 xb2 ta1 ta2 VDD VSS SF FS pti_inv k=4
 xb3 ta2 ta3 VDD VSS SF FS pti_inv k=16 ks=2

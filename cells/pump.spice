@@ -1,14 +1,19 @@
 * pump: Dickson charge pump from VDD (the TEG side) to VP, with the reservoir Cvp.
-* Ports: VDD VP VSS CK1..CK18 (odd stages on the P phase, even on PB).
-* 18 stages of 10 pF (cap_cmim 81.6u x 81.6u, 1.5 fF/um2): Voc about VIN + 18 x (swing - drop) >= 1.0 V.
+* Ports: VDD VP VSS CK1..CK24 (odd stages on the P phase, even on PB).
+* 24 stages of 10 pF (cap_cmim 81.6u x 81.6u, 1.5 fF/um2). A diode-connected stage gains the clock swing
+* coupled onto its node (about 72 mV) less the drop that balances its forward charge against the reverse
+* leakage at Vgs = 0 (about 35 mV): about 35-40 mV a stage, so 18 stages left Voc near 0.7 V and VP stalled
+* just under the detector's 0.64 V at tt; 24 stages put Voc near 0.95 V.
 * Transfer devices: PMOS, each in its own n-well tied to its downstream node, gate on that node too, so a
 * reverse-biased device sits at Vgs = 0 (PMOS, not NMOS: an NMOS in the p-substrate would lose 0.1-0.3 V of
-* threshold to body effect at the upper stages). 60u/0.13u in 12 fingers of 5u: the shortest PMOS is the
-* strongest at |Vgs| < 0.1 V (0.195 nA/um tt at 100 mV) and one 60u device passes a stage's 0.2 pC in a
-* fraction of a half period; its 0.1 pF of gate and junctions costs 2% of the stage coupling.
-* Cvp = 200 pF (cap_cmim 365u x 365u): holds the first burst of the pulse generator between Vdet and release.
+* threshold to body effect at the upper stages). 400u/0.13u in 80 fingers of 5u: the shortest PMOS is the
+* strongest at |Vgs| < 0.1 V (0.195 nA/um tt at 100 mV), and the transfer of a stage's 0.3-0.5 pC must end
+* within a half period at a drop of a few tens of mV; its 1 pF of gate and junctions costs 10% of the
+* stage coupling.
+* Cvp = 150 pF (cap_cmim 316u x 316u): holds the first burst of the pulse generator (8 pulses of 2-3 pC at
+* tt) between Vdet and release; 200 pF charged a third slower.
 * Junction areas and perimeters: the kit's subcircuits compute them from w and ng (left so here).
-.subckt pump VDD VP VSS CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CK16 CK17 CK18
+.subckt pump VDD VP VSS CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CK16 CK17 CK18 CK19 CK20 CK21 CK22 CK23 CK24
 xt1 n1 n1 VDD n1 sg13_lv_pmos w=400u l=0.13u ng=80
 xc1 n1 CK1 cap_cmim w=81.6u l=81.6u
 xt2 n2 n2 n1 n2 sg13_lv_pmos w=400u l=0.13u ng=80
@@ -45,8 +50,20 @@ xt17 n17 n17 n16 n17 sg13_lv_pmos w=400u l=0.13u ng=80
 xc17 n17 CK17 cap_cmim w=81.6u l=81.6u
 xt18 n18 n18 n17 n18 sg13_lv_pmos w=400u l=0.13u ng=80
 xc18 n18 CK18 cap_cmim w=81.6u l=81.6u
+xt19 n19 n19 n18 n19 sg13_lv_pmos w=400u l=0.13u ng=80
+xc19 n19 CK19 cap_cmim w=81.6u l=81.6u
+xt20 n20 n20 n19 n20 sg13_lv_pmos w=400u l=0.13u ng=80
+xc20 n20 CK20 cap_cmim w=81.6u l=81.6u
+xt21 n21 n21 n20 n21 sg13_lv_pmos w=400u l=0.13u ng=80
+xc21 n21 CK21 cap_cmim w=81.6u l=81.6u
+xt22 n22 n22 n21 n22 sg13_lv_pmos w=400u l=0.13u ng=80
+xc22 n22 CK22 cap_cmim w=81.6u l=81.6u
+xt23 n23 n23 n22 n23 sg13_lv_pmos w=400u l=0.13u ng=80
+xc23 n23 CK23 cap_cmim w=81.6u l=81.6u
+xt24 n24 n24 n23 n24 sg13_lv_pmos w=400u l=0.13u ng=80
+xc24 n24 CK24 cap_cmim w=81.6u l=81.6u
 * output device, as the transfer devices
-xto VP VP n18 VP sg13_lv_pmos w=400u l=0.13u ng=80
+xto VP VP n24 VP sg13_lv_pmos w=400u l=0.13u ng=80
 xcvp VP VSS cap_cmim w=316u l=316u
 * estimated wire load of each ladder node, 5 fF (long runs across the capacitor array)
 cw1 n1 VSS 5f
@@ -67,4 +84,10 @@ cw15 n15 VSS 5f
 cw16 n16 VSS 5f
 cw17 n17 VSS 5f
 cw18 n18 VSS 5f
+cw19 n19 VSS 5f
+cw20 n20 VSS 5f
+cw21 n21 VSS 5f
+cw22 n22 VSS 5f
+cw23 n23 VSS 5f
+cw24 n24 VSS 5f
 .ends pump

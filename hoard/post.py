@@ -33,6 +33,23 @@ def _flag_levels(w):
     return (w["qt"], w["sf"], w["fs"]), w["vl"]
 
 
+VL_MIN = 0.05  # V: a flag counts as latched only where VL is above this (no power-up glitch)
+
+
+def _latch_times(w):
+    """For each flag (tt, sf, fs), the first time it rises past half of VL while VL > 0.05 V, or None.
+    While VL first rises from 0 V every node sits within a few mV of 0 and a flag can read above
+    VL/2 without any latch having set."""
+    t = w.t
+    flags, vl = _flag_levels(w)
+    times = []
+    for q in flags:
+        c = [x for x in crossings(t, q - 0.5 * vl, 0.0, "rising")
+             if float(np.interp(x, t, vl)) > VL_MIN]
+        times.append(float(c[0]) if c else None)
+    return times
+
+
 def _flags_set_at(w, t_at):
     """Which of the tt, sf, fs flags are above half of VL at time t_at (booleans)."""
     t = w.t
@@ -47,7 +64,7 @@ def race_figures(w, out=None):
     flags: number of latched flags at the end of the record, counted only when every race ring
     swings less than 10 mV over the last 1 ms (else 0) and the record runs at least 30 ms past the
     hand-over (else 0). winner: 0 tt, 1 sf, 2 fs, -1 for none or several. t_race_ms: first time a
-    flag passes half of VL. t_handover_ms: last crossing of half the supply by the winner's race
+    flag passes half of VL while VL is above 0.05 V. t_handover_ms: last crossing of half the supply by the winner's race
     ring (the last ring to stop when there is no single winner). vl_min_v: least VL from the
     hand-over to the end.
     """
@@ -62,13 +79,9 @@ def race_figures(w, out=None):
     n_set = sum(set_now)
     winner = set_now.index(True) if n_set == 1 else -1
     flags, vl = _flag_levels(w)
-    first = []
-    for q in flags:
-        c = crossings(t, q - 0.5 * vl, 0.0, "rising")
-        if len(c):
-            first.append(float(c[0]))
+    first = [x for x in _latch_times(w) if x is not None]
     if not first:
-        raise MeasureError("race: no flag ever passed half of VL")
+        raise MeasureError("race: no flag ever passed half of VL (with VL above 0.05 V)")
     t_race = min(first)
     rings = [winner] if winner >= 0 else [0, 1, 2]
     lasts = []
@@ -175,12 +188,7 @@ def _fire_cycles(w, out, pulses, t_en, t_step):
         raise MeasureError("fire: %d gate pulses, none reached 0.5 mA" % len(pulses))
     t_fire = counted[0].t_rise - t_step
     out["t_fire_ms"] = 1e3 * t_fire
-    flags, vl = _flag_levels(w)
-    latch = []
-    for q in flags:
-        c = crossings(t, q - 0.5 * vl, 0.0, "rising")
-        if len(c):
-            latch.append(float(c[0]))
+    latch = [x for x in _latch_times(w) if x is not None]
     if not latch:
         raise MeasureError("fire: no flag latched")
     t_race = max(latch)

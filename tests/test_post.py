@@ -130,6 +130,17 @@ def test_race_tt_wins():
     assert out["race_ring_swing_end_mv"] == pytest.approx(8.0, abs=1e-3)   # rs0's wiggle, in mV
 
 
+def test_race_power_up_glitch_is_not_a_latch():
+    # at 20 us VL is 1 mV and qt 1 mV reads above VL/2: power-up, not a latch; qt latches at 5 ms
+    w = race_record({"qt": 5 * MS}, {"rt0": 20.05 * MS, "rs0": 5.05 * MS, "rf0": 5.25 * MS})
+    vec = {n: np.array(w[n]) for n in w.names if n != "time"}
+    early = w.t < 0.1 * MS
+    vec["vl"][early] = 1e-3
+    vec["qt"][early] = 1e-3
+    out = race_figures(make_waves(w.t, vec))
+    assert out["t_race_ms"] == pytest.approx(5.010, abs=1e-4)
+
+
 def test_race_fills_given_dict():
     w = race_record({"qt": 5 * MS}, {"rt0": 20.05 * MS, "rs0": 5.05 * MS, "rf0": 5.05 * MS})
     out = {"other": 7}

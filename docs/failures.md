@@ -12,6 +12,15 @@ Each note: what failed, why, and the fix. Figures are from scratch ngspice runs 
 - **The operating point of a pump does not converge.** gmin and source stepping fail on an 18-stage Dickson
   ladder and ngspice silently goes on from a bad point (ladder nodes at 7 mV). Fix: every bench starts from
   a transient with all nodes at 0 V (uic) and the TEG rising, never from an operating point.
+- **A preset on a capacitor's node did not preset the capacitor.** The kit's cap_cmim is a subcircuit: 55
+  mohm from PLUS to an inner node, then the capacitor. `.ic v(vp)=0.62` with uic set the outer node only;
+  the inner node started at 0 V, so Cvp emptied VP through 55 mohm in the first step (the ring bench's VP
+  preset was lost) and in the fire bench the surge stopped ngspice at its first time point ('timestep too
+  small' at the Schottky). Fix: each preset also names the capacitor's inner node (`v(...xcvp.1)`).
+- **The Schottky's inner node stops the transient.** schottky_nbl1 puts its diode behind 34 ohm (40 units)
+  on a node with femtofarads of its own; when it starts to conduct, ngspice at reltol 1e-3 ends with
+  'timestep too small' (pulse generator bench, fire bench). Fix: chgtol=1e-15 in the configuration's spice
+  options (abstol=1e-10 also passed, but 100 pA of current tolerance is too coarse for nA circuits).
 - **A node named like a port is that port.** Inside corner_detect the sf flag pump's output was named `fs`,
   which SPICE (case-blind) joined to the port FS: the sf pump drove the fs flag. Fix: flag-pump outputs are
   fpt, fps, fpf.
@@ -26,6 +35,19 @@ Each note: what failed, why, and the fix. Figures are from scratch ngspice runs 
   taps. Fixes: 13-stage ring (about 12.9 kHz), tap buffers that start at k=1 and taper 4-4-4 to k=64,
   drivers k=16 -> k=64, transfer devices 400u, flying capacitors 10 pF, Cvp 150 pF. VP after 10 ms went
   31 mV -> 53 -> 60 -> 110 -> 197 -> 222 mV over these steps.
+- **VP stalled just under the detect voltage.** With 18 stages the whole macro's VP crept to 0.631 V at
+  100 ms in a cold start at tt (scratch run with the detector, pulse generator and a stand-in clamp), under
+  the detector's 0.642 V: a diode-connected stage gains the coupled swing (about 72 mV) less the drop that
+  balances forward charge against its reverse leakage at Vgs = 0 (about 35 mV), so Voc was near 0.7 V, and
+  near it the pump's current fell to the 0.3-0.4 nA that the detector and the pulse generator's off header
+  draw. Fix: 24 stages (and drivers), Voc near 0.95 V.
+
+## Measurements
+
+- **Power-up read as an event.** At power-up every node sits within a few mV of 0 V: in a cold-start record
+  EN read above VP/2 at 0.5 ms, and in a race record the tt flag read above VL/2 at 21 us, long before any
+  latch set. Fix: EN counts as risen only while VP > 0.3 V, and a flag as latched only while VL > 0.05 V
+  (the race's latch sets near VL = 0.09 V at tt); each rule has a test with such a glitch.
 
 ## Corner race
 

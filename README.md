@@ -1,0 +1,82 @@
+# hoard-ember
+
+hoard-ember is a cold-start macro for a thermoelectric harvesting power-management chip on IHP SG13G2. From a
+thermoelectric generator (TEG) at 100 mV behind 27 ohm it wakes the chip's boost converter, untrimmed and
+with no native device. Its technique is the process-tolerant inverter: at power-up three race rings decide
+whether the die is typical or skewed (sf or fs); the winner's latched flag switches auxiliary pull-down or
+pull-up networks into every cell of the main ring and its clock drivers, and then all three race rings stop.
+The main ring clocks an 18-stage Dickson pump; a subthreshold level detector enables a plain ring pulse
+generator that drives the boost switch, which takes its own supply from the boost output once that passes
+the pump's.
+
+Status: first cut, every block on transistors (schematic), working at the typical corner. The corners,
+mismatch, the drawn core and the Verilog-A model are the next steps; every open item is listed in
+`signoff/pending`.
+
+## Block diagram
+
+```
+ TEG vdd --rteg--+ VIN (70..300 mV)
+                 +-> corner_detect: 3 race rings (tt, sf, fs sizing) -> 3 flag pumps -> set-only latch on VL
+                 |        SF, FS on VL ----------------------------+   VL = OR(flag pumps, VP), reservoir
+                 +-> main_ring: 13-stage ring of pti_inv <---------- SF, FS
+                 |        P, PB (buffered taps)
+                 +-> clk_driver x 18 (one per pump stage) <-------- SF, FS
+                 |        CK1..CK18
+                 +-> pump: 18-stage Dickson -> VP (reservoir) -> clamp
+                 |        VP -> detector -> EN
+                 |        VP, VOUT, EN -> pulse_gen: header + max-selector -> VDDP -> RC-timed ring
+                 |                                   -> GB -> boost NMOS (LX to VSS)
+                 +-- inductor (bench) -- LX -- Schottky -- VOUT (bench: cout, rload, output clamp)
+```
+
+| cell | file | what it is |
+|---|---|---|
+| pti_inv | cells/pti_inv.spice | process-tolerant inverter: M1/M2 with SF- and FS-switched aux pull-down and pull-up |
+| main_ring | cells/main_ring.spice | 13-stage ring of pti_inv with two buffered taps P, PB |
+| corner_detect | cells/corner_detect.spice | three race rings, flag pumps, set-only latch on VL, stop switches |
+| core | cells/core.spice | main_ring + corner_detect (the block to be drawn) |
+| clk_driver | cells/clk_driver.spice | two-stage tapered pti_inv driver, one per pump stage |
+| pump | cells/pump.spice | 18-stage Dickson of 10 pF with PMOS transfer devices, 150 pF reservoir |
+| clamp | cells/clamp.spice | shunt clamp on VP |
+| charger | cells/charger.spice | core + drivers + pump + clamp |
+| detector | cells/detector.spice | subthreshold level detector with hysteresis and buffers |
+| pulse_gen | cells/pulse_gen.spice | header and max-selector, RC-timed ring, taper, boost NMOS, Schottky |
+| hoard_ember | cells/hoard_ember.spice | the macro: VIN LX VOUT VSS |
+
+## Results
+
+RESULTS_TABLE
+
+## What the project needs
+
+- ngspice (45 here) and the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
+- `signoff`, the project's sign-off tool: it runs the benches at the corners of
+  `signoff/hoard_ember.limits.toml` and judges every row. Its last line is the verdict, and only
+  **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+- Python 3 with numpy, matplotlib and pytest (`requirements.txt`; `make setup` installs them).
+
+## Two commands
+
+On a fresh machine with the tools above, from the repository's root:
+
+- `make coldstart` — the main job: the whole macro from cold at typical, 100 mV behind 27 ohm, until the boost
+  output takes over; it prints the figures and draws `docs/coldstart_tt.png` (VIN, VP, EN, GB, inductor current
+  and VOUT against time).
+- `make test` — the tests: pytest on the measurement package, then `signoff run signoff/hoard_ember.toml`, then
+  the pending list. `.ci/run` installs what the project uses and runs this.
+
+While designing, `make sim BENCH=ring CORNER=tt` runs one bench at one corner, and `make pulse_gen` runs the
+pulse generator's own bench (no row uses it, so `signoff run` does not).
+
+CI_TIME
+
+## Layout of the repository
+
+- `cells/` the blocks, one hand-written SPICE subcircuit a file, each size explained beside its device.
+- `benches/` plain ngspice decks, one per bench, and `parts.spice`, the bench models of the parts outside the IP
+  (TEG, inductor, output network).
+- `hoard/` the Python package that measures and plots (post scripts of the benches), tested in `tests/`.
+- `signoff/` the configuration, the locked limits (an equal copy) and the pending list.
+- `docs/` the design review's findings with their tests (`review.md`), the design failures met on the way
+  (`failures.md`), the conventions of cells and benches (`conventions.md`) and plots.
