@@ -35,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vp) v(xdut.xcore.xring.n0) i(vilk)
-tran 0.2u 4m 0 0.5u uic
+tran 1n 4m 0 0.5u uic
 meas tran ilk avg i(vilk) from=3m to=4m
 let i_leak_800mv_na = ilk*1e9
 echo "i_leak_800mv_na = $&i_leak_800mv_na"

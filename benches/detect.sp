@@ -12,9 +12,12 @@
 * (0.39-0.52 V).
 * The time step is capped at 3 us: with steps of 15-120 us ngspice aborted ('timestep too small',
 * NaN out of the PSP gate-current model at the detector's regenerative edge) in about 3 % of runs;
-* with smaller caps the rate fell (0 of 120 scratch runs at <= 9 us, 1 of 20 mismatch samples at
-* 5 us before the 1 fF on the detector's MF/MF2 node). About 20 s of CPU at tt.
+* with smaller steps the rate fell (0 of 120 scratch runs at <= 9 us, 1 of 20 mismatch samples at
+* 5 us before the 1 fF on the detector's MF/MF2 node). About 27 s of CPU at tt.
 *
+* The detector's nodes carry pA: this bench keeps reltol at 1e-4 (the project's 1e-3 let a tt 70 C run
+* abort at the regenerative edge); the deck's option follows the configuration's and overrides it.
+.option reltol=1e-4
 vramp src 0 pwl(0 0 20m 0.4 40m 0.4 52m 0.52 156m 0.78 176m 1.0 186m 1.0 204m 0.55 276m 0.37)
 rsrc src vp 10meg
 xcvp vp 0 cap_cmim w=365u l=365u

@@ -18,14 +18,15 @@ cw A B 2p
 .ends bench_ind
 
 * Output network: storage capacitor {cout}, load {rload}, and a bench-only clamp that holds VOUT near
-* {vclamp}: a sharp diode (emission coefficient 0.1, about 70 mV over vclamp at 1 mA) into a stiff
-* source at {vclamp}. Its saturation current is held constant over temperature (xti = 0, eg = 0):
-* with n = 0.1 the default scaling would make it a short at 70 C. It stands for the harvester's
-* regulated output; it is not a circuit of the macro.
+* {vclamp}: an ordinary diode (n = 1, 1e-14 A, about 0.6 V at 0.1 mA) into a stiff source 0.6 V below
+* {vclamp}, so VOUT sits near vclamp for 0.1 to 1 mA. Its saturation current is held constant over
+* temperature (xti = 0, eg = 0) so the clamp level does not move with the corner. (A sharper diode with
+* n = 0.1 stopped ngspice with 'timestep too small'.) It stands for the harvester's regulated output; it
+* is not a circuit of the macro.
 .subckt bench_out VOUT VSS
 cout VOUT VSS {cout}
 rload VOUT VSS {rload}
 dclamp VOUT vc dclamp_bench
-vclamp vc VSS {vclamp}
-.model dclamp_bench d(is=1e-12 n=0.1 xti=0 eg=0)
+vclamp vc VSS {vclamp-0.6}
+.model dclamp_bench d(is=1e-14 n=1 xti=0 eg=0)
 .ends bench_out

@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vp) v(sf) v(fs) v(xdut.xcore.xrace.qt) v(xdut.xcore.xrace.vl) v(xdut.xcore.xring.n0) v(xdut.xcore.xring.n1) v(xdut.xcore.xring.n2) v(xdut.xcore.xring.n3) v(xdut.xcore.xring.n4) v(xdut.xcore.xring.n5) v(xdut.xcore.xring.n6) v(xdut.xcore.xring.n7) v(xdut.xcore.xring.n8) v(xdut.xcore.xring.n9) v(xdut.xcore.xring.n10) v(xdut.xcore.xring.n11) v(xdut.xcore.xring.n12)
-tran 2u 12m 0 4u uic
+tran 1n 12m 0 4u uic
 let vin = v(vin)
 let vp = v(vp)
 let sf = v(sf)

@@ -66,7 +66,8 @@ cn2 n2 VSS 2f
 cn3 n3 VSS 2f
 cy Y VSS 4f
 cz Z VSS 1f
-* nf, the shared diffusion of MF/MF2, is given 1 fF so that Newton iterates there stay sane (PSP's
-* gate-current code returned NaN at wild iterates on this ~0.05 fF node and aborted runs)
+* nf, the shared diffusion of MF/MF2 (~0.05 fF of junction), carries 1 fF: runs aborted now and then
+* at the regenerative edge (NaN traced to the PSP gate-current model); with this load and the detect
+* bench's 3 us step cap none of 50 runs did
 cnf nf VSS 1f
 .ends detector
