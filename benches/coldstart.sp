@@ -13,6 +13,9 @@
 .include $ROOT/cells/charger.spice
 .include $ROOT/cells/hoard_ember.spice
 .include $ROOT/benches/parts.spice
+* reltol 1e-4 here (the configuration's 1e-3 serves the benches without the boost): at 1e-3 the
+* Schottky's inner node stops the transient with 'timestep too small' when it starts to conduct.
+.option reltol=1e-4
 xteg vin 0 teg_src
 vmacro vin vinm 0
 xdut vinm lx vout 0 hoard_ember

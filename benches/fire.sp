@@ -23,6 +23,9 @@
 .include $ROOT/cells/charger.spice
 .include $ROOT/cells/hoard_ember.spice
 .include $ROOT/benches/parts.spice
+* reltol 1e-4 here (the configuration's 1e-3 serves the benches without the boost): at 1e-3 the
+* Schottky's inner node stops the transient with 'timestep too small' when it starts to conduct.
+.option reltol=1e-4
 .param tteg=1 vpre=0.62 vramp=0 vtop=0.95 run3=0 d_x=0 d_n1=0 d_n2=0 d_n3=0 d_nf=0 d_y=0 d_z=0 d_en=0 d_xcx1=0
 xteg vin 0 teg_src tdel={tteg}
 xdut vin lx vout 0 hoard_ember

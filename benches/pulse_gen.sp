@@ -11,6 +11,9 @@ pulse_gen bench: on-time, switching rate, charge per pulse and peak inductor cur
 * hold, and reads the settled off currents: from VP (header and EN inverter), into LX (the switch), and
 * the whole TEG current before EN (switch plus the TEG - inductor - Schottky - rload path).
 .include $ROOT/benches/parts.spice
+* reltol 1e-4 here (the configuration's 1e-3 serves the benches without the boost): at 1e-3 the
+* Schottky's inner node stops the transient with 'timestep too small' when it starts to conduct.
+.option reltol=1e-4
 .param vpl=0.5 ten=40u rhold=2k tenoff=1
 
 xteg vin 0 teg_src
