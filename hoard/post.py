@@ -180,6 +180,23 @@ def _release(w, t_en):
     return float(drop[0]) if len(drop) else None
 
 
+def _first_burst(w, out, pulses, t_en, t_step=0.0):
+    """takeover, t_takeover_ms (only on a take-over), il_pk_ma and burst_pulses into out: the first
+    burst runs from EN rising to the take-over, or to EN's first fall (the release), or to the end."""
+    t_to, ok = _takeover(w, t_en)
+    out["takeover"] = ok
+    if ok:
+        out["t_takeover_ms"] = 1e3 * (t_to - t_step)
+        t_last = t_to
+    else:
+        t_last = _release(w, t_en)
+        t_last = float(w.t[-1]) if t_last is None else t_last
+    burst = [p for p in pulses if t_en <= p.t_rise <= t_last]
+    if burst:
+        out["il_pk_ma"] = 1e3 * min(p.il_peak for p in burst)
+        out["burst_pulses"] = len(burst)
+
+
 def _fire_cycles(w, out, pulses, t_en, t_step):
     """t_fire_ms, ring_freq_khz and cycles of the fire bench into out."""
     t = w.t
@@ -224,18 +241,7 @@ def fire_figures(w, out=None, gate_level=0.2, t_step=0.0):
     if t_en is None:
         raise MeasureError("; ".join(failed + ["fire: EN never rose"]))
     out["t_en_ms"] = 1e3 * t_en
-    t_to, ok = _takeover(w, t_en)
-    out["takeover"] = ok
-    if ok:
-        out["t_takeover_ms"] = 1e3 * (t_to - t_step)
-        t_last = t_to
-    else:
-        t_last = _release(w, t_en)
-        t_last = float(t[-1]) if t_last is None else t_last
-    burst = [p for p in pulses if t_en <= p.t_rise <= t_last]
-    if burst:
-        out["il_pk_ma"] = 1e3 * min(p.il_peak for p in burst)
-        out["burst_pulses"] = len(burst)
+    _first_burst(w, out, pulses, t_en, t_step)
     try:
         _fire_cycles(w, out, pulses, t_en, t_step)
     except MeasureError as e:
@@ -260,17 +266,7 @@ def coldstart_figures(w, out=None, gate_level=0.2):
     counted = [p for p in pulses if p.counted]
     if counted:
         out["t_fire_ms"] = 1e3 * counted[0].t_rise
-    t_to, ok = _takeover(w, t_en)
-    out["takeover"] = ok
-    if t_to is not None and ok:
-        out["t_takeover_ms"] = 1e3 * t_to
-        t_last = t_to
-    else:
-        t_last = _release(w, t_en)
-        t_last = float(t[-1]) if t_last is None else t_last
-    burst = [p for p in pulses if t_en <= p.t_rise <= t_last]
-    if burst:
-        out["il_pk_ma"] = 1e3 * min(p.il_peak for p in burst)
+    _first_burst(w, out, pulses, t_en)
     t0 = float(t[0])
     i_macro = w["imacro"]
     i_boost = w["il"]

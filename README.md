@@ -5,13 +5,16 @@ thermoelectric generator (TEG) at 100 mV behind 27 ohm it wakes the chip's boost
 with no native device. Its technique is the process-tolerant inverter: at power-up three race rings decide
 whether the die is typical or skewed (sf or fs); the winner's latched flag switches auxiliary pull-down or
 pull-up networks into every cell of the main ring and its clock drivers, and then all three race rings stop.
-The main ring clocks an 18-stage Dickson pump; a subthreshold level detector enables a plain ring pulse
+The main ring clocks a 24-stage Dickson pump; a subthreshold level detector enables a plain ring pulse
 generator that drives the boost switch, which takes its own supply from the boost output once that passes
 the pump's.
 
-Status: first cut, every block on transistors (schematic), working at the typical corner. The corners,
-mismatch, the drawn core and the Verilog-A model are the next steps; every open item is listed in
-`signoff/pending`.
+Status: first cut, every block on transistors (schematic). At the typical corner the race latches the tt
+flag from cold, the ring swings 93 mV at 12 kHz with its pump load, and VP climbs to the detector's 0.64 V
+in about 70 ms; the whole-macro transient then stops in ngspice ('timestep too small' at the kit
+Schottky's inner node), so the cold start to take-over (row function_typical) is not shown yet. The
+corners, the drawn core and the Verilog-A model are the next steps; every open item is listed in
+`signoff/pending`, which `make test` prints.
 
 ## Block diagram
 
@@ -21,9 +24,9 @@ mismatch, the drawn core and the Verilog-A model are the next steps; every open 
                  |        SF, FS on VL ----------------------------+   VL = OR(flag pumps, VP), reservoir
                  +-> main_ring: 13-stage ring of pti_inv <---------- SF, FS
                  |        P, PB (buffered taps)
-                 +-> clk_driver x 18 (one per pump stage) <-------- SF, FS
-                 |        CK1..CK18
-                 +-> pump: 18-stage Dickson -> VP (reservoir) -> clamp
+                 +-> clk_driver x 24 (one per pump stage) <-------- SF, FS
+                 |        CK1..CK24
+                 +-> pump: 24-stage Dickson -> VP (reservoir) -> clamp
                  |        VP -> detector -> EN
                  |        VP, VOUT, EN -> pulse_gen: header + max-selector -> VDDP -> RC-timed ring
                  |                                   -> GB -> boost NMOS (LX to VSS)
@@ -37,7 +40,7 @@ mismatch, the drawn core and the Verilog-A model are the next steps; every open 
 | corner_detect | cells/corner_detect.spice | three race rings, flag pumps, set-only latch on VL, stop switches |
 | core | cells/core.spice | main_ring + corner_detect (the block to be drawn) |
 | clk_driver | cells/clk_driver.spice | two-stage tapered pti_inv driver, one per pump stage |
-| pump | cells/pump.spice | 18-stage Dickson of 10 pF with PMOS transfer devices, 150 pF reservoir |
+| pump | cells/pump.spice | 24-stage Dickson of 10 pF with PMOS transfer devices, 150 pF reservoir |
 | clamp | cells/clamp.spice | shunt clamp on VP |
 | charger | cells/charger.spice | core + drivers + pump + clamp |
 | detector | cells/detector.spice | subthreshold level detector with hysteresis and buffers |

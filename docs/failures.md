@@ -18,9 +18,10 @@ Each note: what failed, why, and the fix. Figures are from scratch ngspice runs 
   preset was lost) and in the fire bench the surge stopped ngspice at its first time point ('timestep too
   small' at the Schottky). Fix: each preset also names the capacitor's inner node (`v(...xcvp.1)`).
 - **The Schottky's inner node stops the transient.** schottky_nbl1 puts its diode behind 34 ohm (40 units)
-  on a node with femtofarads of its own; when it starts to conduct, ngspice at reltol 1e-3 ends with
-  'timestep too small' (pulse generator bench, fire bench). Fix: chgtol=1e-15 in the configuration's spice
-  options (abstol=1e-10 also passed, but 100 pA of current tolerance is too coarse for nA circuits).
+  on a node with femtofarads of its own; at reltol 1e-3 the pulse generator bench ended with 'timestep too
+  small' there at tt, and at reltol 1e-4 it ran clean (scratch, all four VDDP levels). In place: the
+  benches with the boost (pulse_gen, fire, coldstart) set reltol 1e-4, and the configuration adds chgtol
+  1e-15. Whole-macro runs still stop there (see 'Still open' below).
 - **A node named like a port is that port.** Inside corner_detect the sf flag pump's output was named `fs`,
   which SPICE (case-blind) joined to the port FS: the sf pump drove the fs flag. Fix: flag-pump outputs are
   fpt, fps, fpf.
@@ -70,3 +71,54 @@ Each note: what failed, why, and the fix. Figures are from scratch ngspice runs 
   27 C), and the fs flag latched in one tt run. Fix (first cut): the sf and fs pumps feed F from stage 7,
   the tt pump from stage 8, so a skewed flag must win by about one stage's gain; its cost at sf and fs
   70 C is for the corner runs.
+
+## Detector (first cut)
+
+- **Narrow diodes spread Vdet from 0.39 to 0.85 V across corners**: narrow-width threshold shifts do not
+  cancel in the diode stack. Fix: every core finger 1 um wide.
+- **A long cut-off device lost the release at 0 C**: its gate-to-drain tunnelling current made the stack
+  climb with VP. Fix: cut-off device L = 0.5 um.
+- **A soft seven-diode stack followed the hysteresis switch's leakage** (Vdet 0.45 V at fs). Fix: three
+  diodes plus one long one, and a stacked switch.
+- **The detector held VP at 0.66 V at 70 C (design review R6)**: with the hysteresis taken from the second
+  inverter, the comparator output sat mid-rail and that inverter's crowbar current (34 nA) took the pump's
+  surplus. Fix: the feedback is taken straight from the comparator output, early and regenerative.
+- **It fired at 0.31 V on fast ramps at ss 0 C**: the core node lagged VP. Fix: more cut-off current and a
+  15 fF MIM on that node; it still fires early (0.55 V) above about 40 V/s, against a pump that rises 10 to
+  20 V/s there.
+- **'Timestep too small' in 1 to 3% of runs** at the regenerative edge, from the PSP gate-current model.
+  Fix: a 3 us step cap, 1 fF on the stacked switches' middle node, and reltol 1e-4 in the detect bench.
+
+## Clamp (first cut)
+
+- **The stack is PTAT**: VP reached 1.32 V at ss 70 C against a 3.5 V, 2 Mohm pump model. Fix: shorter
+  diodes (1u/12u): 1.28 V there.
+- **A high-ohmic resistor cannot pull the shunt gate down**: following VP 1:1 with under 0.1 nA at the knee
+  needs about 1 Gohm, some 370 mm of 0.5 um rhigh. Fix: a PMOS at Vgs = 0 as the pull-down.
+
+## Pulse generator (first cut)
+
+- **A plain RC ring's on-time moved 2x with VDDP**: the RC nodes never swung rail to rail. Fix: each timed
+  node starts from its rail and the on-time is one falling plus one rising crossing read by identical
+  stages, so their trip-point shifts partly cancel.
+- **Repeated switch pulses at 0.8 V**: slow ring edges and VDDP bounce from the switch's gate charge. Fix:
+  0.1 Mohm limits the GB edge current; heavy loads moved off slow nodes.
+- **Up to 140 pC of crossover charge a pulse at 1.2 V**: resistors on both sides of the readers made them
+  dividers with slow outputs. Fix: one series resistor in the source of the slow readers only.
+- **A plain cross-coupled selector has a dead zone** while |VOUT - VPH| is under a PMOS threshold, most of
+  the first burst, and VDDP collapsed there. Fix: a clocked comparator and a NAND latch drive the main
+  pair; a small plain pair stays for power-up.
+- **The comparator picked VOUT at ss 0 C** (up to 72 pC a pulse lost into VOUT): its nodes drove the large
+  selector gates, whose charge biased the decision. Fix: the comparator drives the latch, the latch the gates.
+- **rhigh alone gave a 2.3x on-time spread** between ss_cold and ff_hot. Fix: half rppd, half rhigh.
+- **The bench's sharp output-clamp diode (n = 0.1) became a short at 70 C** with ngspice's temperature
+  scaling, and later stopped transients. Fix: an ordinary diode (n = 1) into vclamp - 0.6 V, with
+  temperature scaling off.
+
+## Still open
+
+- **The kit Schottky's inner node stops whole-macro transients.** In the cold start at tt (scratch, reltol
+  1e-3) ngspice stopped at 70.06 ms with 'timestep too small' at schottky_nbl1's inner node, with VP at
+  0.643 V and EN not yet risen; in the fire bench (reltol 1e-4) at quiet moments too (LX at VIN, VOUT
+  near 0). Tried: reltol 1e-4, chgtol 1e-15, klu, trap, itl4 100 with maxord 2, a 10 pF capacitor on LX:
+  none passed; chgtol 1e-16 with trtol 1 passed the point but then advanced a few us an hour. Not fixed.
