@@ -31,8 +31,9 @@ test: pytest
 
 # the main job: the whole macro from cold at typical, 100 mV through 27 ohm, and its plot
 coldstart: setup
-	signoff sim $(CONFIG) coldstart --corner tt --samples 0
-	$(PYTHON) -m hoard.figures coldstart build/signoff/hoard_ember.sim.coldstart/spec/coldstart/tt/coldstart.txt docs/coldstart_tt.png
+	@status=0; signoff sim $(CONFIG) coldstart --corner tt --samples 0 || status=$$?; \
+	$(PYTHON) -m hoard.figures coldstart build/signoff/hoard_ember.sim.coldstart/spec/coldstart/tt/coldstart.txt docs/coldstart_tt.png; \
+	exit $$status
 
 # the pulse generator at four supply levels (no row uses it, so signoff run does not)
 pulse_gen: setup

@@ -11,7 +11,7 @@ the pump's.
 
 Status: first cut, every block on transistors (schematic). At the typical corner the race latches the tt
 flag from cold, the ring swings 93 mV at 12 kHz with its pump load, and VP climbs to the detector's 0.64 V
-in about 70 ms; the whole-macro transient then stops in ngspice ('timestep too small' at the kit
+in about 67 ms; the whole-macro transient then stops in ngspice ('timestep too small', reported at the kit
 Schottky's inner node), so the cold start to take-over (row function_typical) is not shown yet. The
 corners, the drawn core and the Verilog-A model are the next steps; every open item is listed in
 `signoff/pending`, which `make test` prints.
@@ -49,7 +49,32 @@ corners, the drawn core and the Verilog-A model are the next steps; every open i
 
 ## Results
 
-RESULTS_TABLE
+The table that `signoff run` left (build/signoff/hoard_ember/spec/table.md) after the whole of `.ci/run` in a
+fresh clone of commit 67bad41 (2026-12-20, this machine, 8 cores). Every figure is from the schematic
+(transistors, kit PSP models, estimated wire loads); nothing is drawn and the model is not built. Verdict:
+SIGNOFF OPEN, every miss on the pending list. "not measured" rows: the fire and coldstart runs stop with
+'timestep too small' in ngspice; the ring and race benches give no figure at ss_cold and run past their
+minutes at 70 C; the clamp bench runs past its minutes at 300 mV (see signoff/pending).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Main-ring cycles from TEG step to first switch pulse, 100 mV, pump output started at Vdet - 30 mV (transistors, core extracted once drawn) | at most 300 |  | cycles |  |  |  | not measured |
+| Cold start to take-over (VOUT feeds the pulse generator), 100 mV, every node from 0 V (transistors) | at most 100 |  | ms |  |  |  | not measured |
+| The first burst wakes the boost: VOUT passes VP before the detector releases, from Vdet - 30 mV (transistors, every corner) | at least 1 |  | flag |  |  |  | not measured |
+| Main-ring swing at 100 mV, drivers and pump attached (transistors) | at least 80 |  | mV |  |  |  | not measured |
+| Main-ring swing at 100 mV, 20 mismatch samples at typical (transistors) | at least 80 | 91.545 | mV | tt sample 15 | 91.545 | 94.297 | met on the schematic |
+| Corner flags latched from cold, once the three race rings have stopped and the flag rail is handed over (transistors) | at least 1, at most 1 |  | flags |  |  |  | not measured |
+| Detect voltage, first enable on a ramp from 0 V, 0 to 70 C (transistors) | at least 0.5, at most 0.8 | 0.74293 | V | sf_hot temp=70 | 0.56596 | 0.74293 | met on the schematic |
+| Detect voltage, 20 mismatch samples at typical (transistors) | at least 0.5, at most 0.8 | 0.63231 | V | tt sample 8 | 0.63231 | 0.65533 | met on the schematic |
+| Detector supply current, core and buffers, input at 0.4 V (transistors) | at most 5 | 0.79912 | nA | ff_hot | 0.79912 | 0.79912 | met on the schematic |
+| Highest pump output at 300 mV input (transistors) | at most 1.3 |  | V |  |  |  | not measured |
+| Pump-output ripple over the last 20 main-ring periods at 300 mV input: the clamp loop settles (transistors) | at most 50 |  | mV |  |  |  | not measured |
+| Mean input current from TEG step to detection, 100 mV (transistors) | at most 1 |  | uA |  |  |  | not measured |
+| Start-up time, TEG step to first switch pulse, 150 mV (model, extracted-core parameters) | at most 20 |  | ms |  |  |  | not measured |
+| Start-up time, TEG step to first switch pulse, 100 mV (model, extracted-core parameters) | at most 100 |  | ms |  |  |  | not measured |
+| Pump charging current at 0.4 V output, 100 mV input: model against transistors | at most 20 |  | % |  |  |  | not measured |
+| Start-up time at 70 mV, within the model run's 1 s (model) | at most 1000 |  | ms |  |  |  | not measured (stretch) |
+| Boost output power into 470 kohm at 100 mV, steady state (model) | at least 2 |  | uW |  |  |  | not measured (stretch) |
 
 ## What the project needs
 
@@ -72,7 +97,7 @@ On a fresh machine with the tools above, from the repository's root:
 While designing, `make sim BENCH=ring CORNER=tt` runs one bench at one corner, and `make pulse_gen` runs the
 pulse generator's own bench (no row uses it, so `signoff run` does not).
 
-CI_TIME
+`.ci/run` took 2745 s (45.8 min) of wall time in that fresh clone on this 8-core machine, with empty HOME.
 
 ## Layout of the repository
 

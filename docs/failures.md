@@ -117,8 +117,12 @@ Each note: what failed, why, and the fix. Figures are from scratch ngspice runs 
 
 ## Still open
 
-- **The kit Schottky's inner node stops whole-macro transients.** In the cold start at tt (scratch, reltol
-  1e-3) ngspice stopped at 70.06 ms with 'timestep too small' at schottky_nbl1's inner node, with VP at
-  0.643 V and EN not yet risen; in the fire bench (reltol 1e-4) at quiet moments too (LX at VIN, VOUT
-  near 0). Tried: reltol 1e-4, chgtol 1e-15, klu, trap, itl4 100 with maxord 2, a 10 pF capacitor on LX:
-  none passed; chgtol 1e-16 with trtol 1 passed the point but then advanced a few us an hour. Not fixed.
+- **Whole-macro transients stop with 'timestep too small', reported at the kit Schottky's inner node.** The
+  CI run's cold start (tt, reltol 1e-4) stopped at 67.3 ms with VP at 0.642 V and EN still low; the fire
+  bench at tt stopped 20.8 ms into its third run; a scratch cold start at reltol 1e-3 stopped at 70.06 ms.
+  A short repro (the fire deck started just above Vdet) stops at about 17 us at a quiet moment: LX at VIN,
+  VOUT near 0, EN low. Tried in that repro, each failing the same way: klu, trap, itl4 100 with maxord 2,
+  gmin 1e-11, a 10 pF capacitor on LX, ideal resistors in place of the pulse generator's rhigh and rppd, a
+  plain diode in place of schottky_nbl1 (the error then names that diode), and no bench B-source probe.
+  chgtol 1e-16 with trtol 1 passed the point but then advanced a few us an hour. The pulse generator's own
+  bench runs clean at reltol 1e-4, so the cause lies in how the block sits in the macro; not found yet.
