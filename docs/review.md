@@ -33,4 +33,4 @@ minutes leave no such time and are marked.
 | fire | 15 | 5 | tt 14.2 min to its stop in the third run | (no value at the other corners) |
 | coldstart | 45 | 1 | 35.3 min to its stop at 67.3 ms | none |
 | clamp | 5 | 5 (at 0.3 V) | none | all five |
-| pulse_gen | 10 | not run by signoff (no row uses it); `make pulse_gen`: about 2.6 min at tt (helper's run) | | |
+| pulse_gen | 10 | not run by signoff (no row uses it); `make pulse_gen`: about 2.6 min at tt (a scratch run of signoff sim during design) | | |
