@@ -237,7 +237,7 @@ xcqt QT VSS cap_cmim w=11.5u l=11.5u
 xstt1 rt0 SF VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xstt2 rt0 FS VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 * the winner stops on its own flag and VP: two 0.15u/0.13u NMOS in series gated by VP (short L: the
-* highest threshold of the kit's lv NMOS), so VP must pass about 0.4 V (V_hold) before they sink a ring
+* highest threshold of the kit's lv NMOS), so VP must pass V_hold before they sink a ring: about 0.3 V at tt (race bench, CI run on 67bad41: the winner stopped at VP near 0.3 V), under the 0.45 V planned
 xstt3 rt0 QT stta VSS sg13_lv_nmos w=0.5u l=0.5u
 xstt4 stta VP sttb VSS sg13_lv_nmos w=0.15u l=0.13u
 xstt5 sttb VP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -246,7 +246,7 @@ xstt5 sttb VP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xsts1 rs0 QT VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xsts2 rs0 FS VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 * the winner stops on its own flag and VP: two 0.15u/0.13u NMOS in series gated by VP (short L: the
-* highest threshold of the kit's lv NMOS), so VP must pass about 0.4 V (V_hold) before they sink a ring
+* highest threshold of the kit's lv NMOS), so VP must pass V_hold before they sink a ring: about 0.3 V at tt (race bench, CI run on 67bad41: the winner stopped at VP near 0.3 V), under the 0.45 V planned
 xsts3 rs0 SF stsa VSS sg13_lv_nmos w=0.5u l=0.5u
 xsts4 stsa VP stsb VSS sg13_lv_nmos w=0.15u l=0.13u
 xsts5 stsb VP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -255,7 +255,7 @@ xsts5 stsb VP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xstf1 rf0 QT VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xstf2 rf0 SF VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 * the winner stops on its own flag and VP: two 0.15u/0.13u NMOS in series gated by VP (short L: the
-* highest threshold of the kit's lv NMOS), so VP must pass about 0.4 V (V_hold) before they sink a ring
+* highest threshold of the kit's lv NMOS), so VP must pass V_hold before they sink a ring: about 0.3 V at tt (race bench, CI run on 67bad41: the winner stopped at VP near 0.3 V), under the 0.45 V planned
 xstf3 rf0 FS stfa VSS sg13_lv_nmos w=0.5u l=0.5u
 xstf4 stfa VP stfb VSS sg13_lv_nmos w=0.15u l=0.13u
 xstf5 stfb VP VSS VSS sg13_lv_nmos w=0.15u l=0.13u

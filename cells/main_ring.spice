@@ -2,7 +2,7 @@
 * Ports: VDD VSS SF FS P PB. P and PB are taps at n0 and n12, 166 degrees apart in a 13-stage ring (the
 * nearest to antiphase that the ring offers), each behind the same two-stage buffer, so both ring nodes carry
 * the same extra load.
-* 13 stages: about 3.7 us a stage at 100 mV tt (45 fF node, 0.85 nA) gives near 10 kHz, so that the clock
+* 13 stages: about 3 us a stage at 100 mV tt (45 fF node, 0.85 nA): 12.2 kHz in the ring bench (tt, CI run), so that the clock
 * drivers' 8..12 us edges stay a small part of the 48 us half period (a 9-stage ring at 15 kHz gave clocks so
 * rounded and skewed that the pump ran at a quarter of its ideal rate). More than the architecture's 7 to 11.
 .subckt main_ring VDD VSS SF FS P PB

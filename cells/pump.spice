@@ -3,7 +3,8 @@
 * 24 stages of 10 pF (cap_cmim 81.6u x 81.6u, 1.5 fF/um2). A diode-connected stage gains the clock swing
 * coupled onto its node (about 72 mV) less the drop that balances its forward charge against the reverse
 * leakage at Vgs = 0 (about 35 mV): about 35-40 mV a stage, so 18 stages left Voc near 0.7 V and VP stalled
-* just under the detector's 0.64 V at tt; 24 stages put Voc near 0.95 V.
+* just under the detector's 0.64 V at tt; 24 stages should put Voc near 0.95 V (estimate from the stage gain, not
+* measured: in the CI run VP reached 0.642 V at 67 ms and was still rising).
 * Transfer devices: PMOS, each in its own n-well tied to its downstream node, gate on that node too, so a
 * reverse-biased device sits at Vgs = 0 (PMOS, not NMOS: an NMOS in the p-substrate would lose 0.1-0.3 V of
 * threshold to body effect at the upper stages). 400u/0.13u in 80 fingers of 5u: the shortest PMOS is the

@@ -9,7 +9,8 @@ The main ring clocks a 24-stage Dickson pump; a subthreshold level detector enab
 generator that drives the boost switch, which takes its own supply from the boost output once that passes
 the pump's.
 
-Status: first cut, every block on transistors (schematic). At the typical corner the race latches the tt
+Status: first cut, every block on transistors (schematic). In the CI run described under Results (commit
+67bad41, schematic), at the typical corner the race latches the tt
 flag from cold, the ring swings 93 mV at 12 kHz with its pump load, and VP climbs to the detector's 0.64 V
 in about 67 ms; the whole-macro transient then stops in ngspice ('timestep too small', reported at the kit
 Schottky's inner node), so the cold start to take-over (row function_typical) is not shown yet. The

@@ -126,3 +126,7 @@ Each note: what failed, why, and the fix. Figures are from scratch ngspice runs 
   plain diode in place of schottky_nbl1 (the error then names that diode), and no bench B-source probe.
   chgtol 1e-16 with trtol 1 passed the point but then advanced a few us an hour. The pulse generator's own
   bench runs clean at reltol 1e-4, so the cause lies in how the block sits in the macro; not found yet.
+- **Bench lengths in milliseconds do not fit every corner.** The ring (12 ms) and race (60 ms) benches hold
+  one ring cycle at ss_cold and tens of thousands at 70 C, and the clamp bench (4 ms at 300 mV) millions of
+  steps: in the CI run ss_cold gave no figure and the 70 C and 300 mV runs stopped at their minutes. Fix
+  (not done yet): run lengths counted in ring cycles after the race.
