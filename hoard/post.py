@@ -3,12 +3,13 @@
 Run by signoff after each run of a deck, from the project's root, as `python3 -m hoard.post BENCH`;
 it reads $SIGNOFF_DIR/BENCH.txt and prints each figure as `name = number`. A figure that cannot be
 measured is not printed (signoff then counts its row as not measured, which fails), and the reason is
-printed as a line starting with 'post:'; a missing or garbled file exits non-zero.
+printed as a line starting with 'post:'; a missing or garbled file exits non-zero. A figure whose
+value needs a reason, such as takeover = 0, is printed with that reason as a 'post:' note.
 
 Each bench's figures come from a function NAME_figures(waves, out) that fills the dict out, tested
 on synthetic waveforms in tests/test_post.py. The decks write their vectors under short names with
-`let` (vin, vp, en, gb, il, imacro, vout, qt, sf, fs, vl, rt0, rs0, rf0, n0..n12), whatever the
-hierarchy of the bench, and this module reads those names.
+`let` (vin, vp, en, gb, il, imacro, vout, vddp, vrel, qt, sf, fs, vl, rt0, rs0, rf0, n0..n12),
+whatever the hierarchy of the bench, and this module reads those names.
 """
 
 import os
@@ -26,6 +27,21 @@ STOP_WINDOW = 1e-3         # over the last 1 ms of the record (s)
 HANDOVER_MARGIN = 30e-3    # the race bench must run this long past the hand-over (s)
 RING_WINDOW = 2e-3         # the ring bench judges its last 2 ms (s)
 RING_NODES = 13
+
+
+class Figures(dict):
+    """A bench's figures by name, numbers only, and notes: lines that explain a figure's value,
+    which main() prints as 'post:' lines."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.notes = []
+
+
+def _note(out, text):
+    """Add a note to out; a plain dict keeps the figures only."""
+    if isinstance(out, Figures):
+        out.notes.append(text)
 
 
 def _flag_levels(w):
@@ -157,20 +173,77 @@ def _burst(w, gate_level):
     return t_en, pulses
 
 
-def _takeover(w, t_en):
-    """Time VOUT first passes VP after EN rose, and whether EN stayed high until then (1/0)."""
+TAKEOVER_PULSES = 10   # counted switch pulses after VOUT passes VP that score a take-over
+TAKEOVER_RISE = 0.1    # V: least VOUT rise over those pulses
+VREL_SPREAD = 1e-6     # V: vrel holds one value per corner; a wider spread is a garbled column
+EN_VP_RISE = 0.02      # V: the fire bench scores EN only once VP is this far above its start
+
+
+def _release_voltage(w):
+    """The corner's detector release voltage (V), from the bench's constant column vrel."""
+    vrel = w["vrel"]
+    if not np.all(np.isfinite(vrel)):
+        raise MeasureError("vrel holds nan or inf")
+    low, high = float(np.min(vrel)), float(np.max(vrel))
+    if high - low > VREL_SPREAD:
+        raise MeasureError("vrel is not constant (%.4g to %.4g V)" % (low, high))
+    if low <= 0:
+        raise MeasureError("vrel is %.4g V, not a release voltage" % low)
+    return low
+
+
+def _takeover(w, t_en, pulses, gate_level):
+    """Whether the boost runs from its own output after EN rose at t_en, as (t_x, after, reasons).
+
+    t_x is the first time VOUT rises past VP after t_en, and after is the number of counted pulses
+    that rise after t_x. Both are None when VOUT never passes VP. reasons names each condition that
+    failed and is empty on a take-over. The window ends at the gate's rising edge after the 10th
+    counted pulse past t_x, or at the record's end.
+    """
     t = w.t
     vout = w["vout"]
     vp = w["vp"]
-    en = w["en"]
+    vddp = w["vddp"]
+    vrel = _release_voltage(w)
+
     c = crossings(t, vout - vp, 0.0, "rising")
     c = c[c > t_en]
     if len(c) == 0:
-        return None, 0
-    t_to = float(c[0])
-    drop = crossings(t, en - 0.5 * vp, 0.0, "falling")
-    released = bool(np.any((drop > t_en) & (drop < t_to)))
-    return t_to, 0 if released else 1
+        return None, None, ["VOUT never rose past VP after EN rose"]
+    t_x = float(c[0])
+
+    after = [p for p in pulses if p.counted and p.t_rise > t_x]
+    t_w = float(t[-1])
+    reasons = []
+    if len(after) < TAKEOVER_PULSES:
+        reasons.append("%d counted pulses after VOUT passed VP at %.4g ms, need %d"
+                       % (len(after), 1e3 * t_x, TAKEOVER_PULSES))
+    else:
+        edges = crossings(t, w["gb"], gate_level, "rising")
+        edges = edges[edges > after[TAKEOVER_PULSES - 1].t_rise]
+        if len(edges):
+            t_w = float(edges[0])
+
+    drop = crossings(t, w["en"] - 0.5 * vp, 0.0, "falling")
+    drop = drop[(drop > t_en) & (drop <= t_w)]
+    if len(drop):
+        reasons.append("EN fell at %.4g ms, inside the window ending at %.4g ms"
+                       % (1e3 * drop[0], 1e3 * t_w))
+
+    v_x, v_w = (float(v) for v in np.interp([t_x, t_w], t, vout))
+    inside = vout[(t > t_x) & (t < t_w)]
+    v_min = min(v_x, v_w, float(np.min(inside)) if len(inside) else v_x)
+    if v_min < vrel:
+        reasons.append("VOUT fell to %.4g V, below the release voltage %.4g V" % (v_min, vrel))
+    if v_w < v_x + TAKEOVER_RISE:
+        reasons.append("VOUT rose %.4g V over the window, need %g V" % (v_w - v_x, TAKEOVER_RISE))
+
+    # The header alone cannot lift VDDP above VP, so only the selector feeding it from VOUT can.
+    vddp_w = float(np.interp(t_w, t, vddp))
+    vp_w = float(np.interp(t_w, t, vp))
+    if not vddp_w > vp_w:
+        reasons.append("VDDP %.4g V is not above VP %.4g V at the window's end" % (vddp_w, vp_w))
+    return t_x, len(after), reasons
 
 
 def _release(w, t_en):
@@ -180,21 +253,52 @@ def _release(w, t_en):
     return float(drop[0]) if len(drop) else None
 
 
-def _first_burst(w, out, pulses, t_en, t_step=0.0):
-    """takeover, t_takeover_ms (only on a take-over), il_pk_ma and burst_pulses into out: the first
-    burst runs from EN rising to the take-over, or to EN's first fall (the release), or to the end."""
-    t_to, ok = _takeover(w, t_en)
-    out["takeover"] = ok
-    if ok:
-        out["t_takeover_ms"] = 1e3 * (t_to - t_step)
-        t_last = t_to
-    else:
+def _first_burst(w, out, pulses, t_en, gate_level, t_step=0.0):
+    """takeover, t_takeover_ms (only on a take-over), pulses_after_takeover, il_pk_ma and
+    burst_pulses into out. The first burst runs from EN rising to the take-over, or to EN's first
+    fall (the release), or to the end. A failed take-over leaves its reasons as a note."""
+    t_x, after, reasons = _takeover(w, t_en, pulses, gate_level)
+    out["takeover"] = 0 if reasons else 1
+    if after is not None:
+        out["pulses_after_takeover"] = after
+    if reasons:
+        _note(out, "takeover 0: " + "; ".join(reasons))
         t_last = _release(w, t_en)
         t_last = float(w.t[-1]) if t_last is None else t_last
+    else:
+        out["t_takeover_ms"] = 1e3 * (t_x - t_step)
+        t_last = t_x
     burst = [p for p in pulses if t_en <= p.t_rise <= t_last]
     if burst:
         out["il_pk_ma"] = 1e3 * min(p.il_peak for p in burst)
         out["burst_pulses"] = len(burst)
+
+
+def _false_en(w, t_en):
+    """Why EN rising at t_en is no detection, as a list of reasons (empty for a real one).
+
+    A real detection comes after the last flag has latched and after VP has risen 20 mV above its
+    first sample. With the pump clocks stopped VP stays flat, and EN can still rise from the
+    detector's preset.
+    """
+    t = w.t
+    vp = w["vp"]
+    reasons = []
+    latch = [x for x in _latch_times(w) if x is not None]
+    if not latch:
+        reasons.append("no flag latched")
+    elif max(latch) > t_en:
+        reasons.append("EN rose at %.4g ms, before the last flag latched at %.4g ms"
+                       % (1e3 * t_en, 1e3 * max(latch)))
+    try:
+        t_rise = first_crossing(t, vp, float(vp[0]) + EN_VP_RISE, "rising")
+    except MeasureError:
+        reasons.append("VP never rose %g mV above its start" % (1e3 * EN_VP_RISE))
+    else:
+        if t_rise > t_en:
+            reasons.append("EN rose at %.4g ms, before VP rose %g mV above its start at %.4g ms"
+                           % (1e3 * t_en, 1e3 * EN_VP_RISE, 1e3 * t_rise))
+    return reasons
 
 
 def _fire_cycles(w, out, pulses, t_en, t_step):
@@ -205,32 +309,32 @@ def _fire_cycles(w, out, pulses, t_en, t_step):
         raise MeasureError("fire: %d gate pulses, none reached 0.5 mA" % len(pulses))
     t_fire = counted[0].t_rise - t_step
     out["t_fire_ms"] = 1e3 * t_fire
-    latch = [x for x in _latch_times(w) if x is not None]
-    if not latch:
-        raise MeasureError("fire: no flag latched")
-    t_race = max(latch)
+    t_race = max(x for x in _latch_times(w) if x is not None)
     f = frequency(t, w["n0"], t_race, t_en, min_vpp=0.01)
     out["ring_freq_khz"] = 1e-3 * f
     out["cycles"] = t_fire * f
 
 
 def fire_figures(w, out=None, gate_level=0.2, t_step=0.0):
-    """Figures of the fire bench (design review R1, R8).
+    """Figures of the fire bench (design review R1, R8, R12, R13).
 
     t_fire_ms: TEG step to the first switch pulse (gate over gate_level and inductor current >= 0.5
     mA). cycles: t_fire times the main-ring frequency after the race (node n0, from the last flag's
-    latching to EN rising). takeover: 1 when VOUT passes VP after EN rose and before EN fell (the
-    detector's release). t_takeover_ms: that crossing (not reported when takeover is 0). il_pk_ma:
-    the least inductor peak of the gate pulses from EN rising to the take-over, or to EN's first
-    fall when there is no take-over (the first burst). vp_rise_ms: first time VP is 30 mV above its
-    value at the start.
+    latching to EN rising). takeover: 1 when the boost runs from its own output (see _takeover),
+    else 0 with the reasons as a note. t_takeover_ms: the time VOUT first passed VP after EN rose,
+    reported only on a take-over. pulses_after_takeover: counted pulses after that crossing.
+    il_pk_ma: the least inductor peak of the gate pulses from EN rising to the take-over, or to EN's
+    first fall when there is no take-over (the first burst). vp_rise_ms: first time VP is 30 mV
+    above its value at the start.
+    EN rising before the last flag latched or before VP rose 20 mV is no detection. Then only
+    vp_rise_ms and t_en_ms are given, and MeasureError names the missing event.
     A figure that cannot be measured does not hide the others: vp_rise_ms needs only VP, the
-    take-over figures only EN, VOUT and the gate pulses, and cycles also the flags and the ring. All
+    take-over figures only EN, VOUT, VDDP, vrel and the gate pulses, and cycles also the ring. All
     that can be measured are filled in, then MeasureError gives the reasons for the rest; EN never
     rising leaves only vp_rise_ms.
     """
     t = w.t
-    out = {} if out is None else out
+    out = Figures() if out is None else out
     failed = []
     vp = w["vp"]
     try:
@@ -241,7 +345,15 @@ def fire_figures(w, out=None, gate_level=0.2, t_step=0.0):
     if t_en is None:
         raise MeasureError("; ".join(failed + ["fire: EN never rose"]))
     out["t_en_ms"] = 1e3 * t_en
-    _first_burst(w, out, pulses, t_en, t_step)
+
+    false_en = _false_en(w, t_en)
+    if false_en:
+        raise MeasureError("; ".join(failed + ["fire: false EN: " + "; ".join(false_en)]))
+
+    try:
+        _first_burst(w, out, pulses, t_en, gate_level, t_step)
+    except MeasureError as e:
+        failed.append("fire: takeover: %s" % e)
     try:
         _fire_cycles(w, out, pulses, t_en, t_step)
     except MeasureError as e:
@@ -252,13 +364,14 @@ def fire_figures(w, out=None, gate_level=0.2, t_step=0.0):
 
 
 def coldstart_figures(w, out=None, gate_level=0.2):
-    """Figures of the coldstart bench (design review R1, R5): t_fire_ms, t_takeover_ms as in the fire
-    bench; iin_mean_ua, the mean TEG current from the step (t = 0) to EN rising, and its split by
-    branch: into the macro's VIN pin (iin_macro_ua) and into the boost path, inductor and
-    Schottky to the output (iin_boost_ua); il_pk_ma, the least inductor peak of the gate pulses from
-    EN rising to the take-over (or to EN's first fall, or the end, without one)."""
+    """Figures of the coldstart bench (design review R1, R5, R13): t_fire_ms, takeover,
+    t_takeover_ms, pulses_after_takeover and il_pk_ma as in the fire bench, but without its check
+    of a false EN; iin_mean_ua, the mean TEG current from the step (t = 0) to EN rising, and its
+    split by branch: into the macro's VIN pin (iin_macro_ua) and into the boost path, inductor and
+    Schottky to the output (iin_boost_ua). The currents come first, so a take-over that cannot be
+    scored does not hide them."""
     t = w.t
-    out = {} if out is None else out
+    out = Figures() if out is None else out
     t_en, pulses = _burst(w, gate_level)
     if t_en is None:
         raise MeasureError("coldstart: EN never rose")
@@ -266,13 +379,18 @@ def coldstart_figures(w, out=None, gate_level=0.2):
     counted = [p for p in pulses if p.counted]
     if counted:
         out["t_fire_ms"] = 1e3 * counted[0].t_rise
-    _first_burst(w, out, pulses, t_en)
+
     t0 = float(t[0])
     i_macro = w["imacro"]
     i_boost = w["il"]
     out["iin_macro_ua"] = 1e6 * mean(t, i_macro, t0, t_en)
     out["iin_boost_ua"] = 1e6 * mean(t, i_boost, t0, t_en)
     out["iin_mean_ua"] = out["iin_macro_ua"] + out["iin_boost_ua"]
+
+    try:
+        _first_burst(w, out, pulses, t_en, gate_level)
+    except MeasureError as e:
+        raise MeasureError("coldstart: takeover: %s" % e) from None
     return out
 
 
@@ -293,7 +411,7 @@ def main(argv=None):
     except WaveError as e:
         print("post: %s" % e, file=sys.stderr)
         return 1
-    figures = {}
+    figures = Figures()
     try:
         BENCHES[bench](waves, figures)
         missing = None
@@ -301,6 +419,8 @@ def main(argv=None):
         missing = e
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
+    for note in figures.notes:
+        print("post: %s" % note)
     if missing is not None:
         # the figures not printed are 'not measured' for signoff, which fails their rows
         print("post: %s: stopped before the remaining figures: %s" % (bench, missing))

@@ -369,19 +369,25 @@ def test_clamp_dead_ring_raises():
 
 
 # ---- fire -----------------------------------------------------------------------------------------
-# TEG step at t = 0; 0.5 us steps, 8 ms. The tt flag latches at 1.01 ms on VL = 0.35 V. Ring n0: 20 kHz
-# before the latch, 12.5 kHz from the latch to EN, 8 kHz after. VP: 0.59 V rising to 0.64 V at 5 ms
-# (30 mV up at 3.0 ms), then flat. EN: rises at 4.0 ms in 10 us to VP (passes VP/2 at 4.005 ms).
-# Gate pulses (0 -> 0.6 V in 0.5 us, so gb passes 0.2 V at t_rise + 0.1667 us): a 0.2 mA glitch at
-# 2 ms (before EN); the burst from 4.1 ms every 0.1 ms with inductor peaks 0.3 mA, then 0.8 mA (the
-# first counted pulse), then 1.0 / 1.2 mA; after the take-over (6.0 ms) two 0.25 mA pulses.
-# VOUT rises from 4.1 ms and passes VP at t_cross.
+# TEG step at t = 0; 0.5 us steps, 8 ms. The tt flag latches at 1.01 ms on VL = 0.35 V. Ring n0:
+# 20 kHz before the latch, 12.5 kHz from the latch to EN, 8 kHz after. VP: 0.59 V rising to 0.64 V
+# at 5 ms (20 mV up at 2.0 ms, 30 mV up at 3.0 ms), then flat. EN: rises at 4.0 ms in 10 us to VP
+# (passes VP/2 at 4.005 ms). Gate pulses (0 -> 0.6 V in 0.5 us, so gb passes 0.2 V at t_rise +
+# 0.1667 us): a 0.2 mA glitch at 2 ms (before EN); the burst from 4.1 ms every 0.1 ms with inductor
+# peaks 0.3 mA, then 0.8 mA (the first counted pulse), then 1.0 / 1.2 mA; after the take-over
+# (6.0 ms) two 0.25 mA pulses at 6.1 and 6.2 ms, then 1.0 mA pulses from 6.3 to 7.9 ms. The 10th
+# counted pulse past the take-over rises at 7.2 ms, so the take-over window ends at the gate edge
+# of 7.3 ms. VOUT rises on a line from 4.1 ms through VP at t_cross (0.64 V), then by `gain` over
+# 1 ms and stays. VDDP is 10 mV under VP through the header until the selector switches at
+# t_select (6.5 ms), then 10 mV under VOUT. The release voltage vrel is 0.55 V. VOUT is below it
+# before the take-over, which must not count.
 
 FIRE_STEP = 0.5 * US
 FIRE_END = 8 * MS
 GATE_CROSS = 0.5 * US / 3           # gb passes 0.2 V this long after a pulse starts
 F_RING = 12.5e3
 T_EN = 4.005 * MS
+VREL = 0.55
 
 
 def gate_and_il(t, pulses):
@@ -401,8 +407,10 @@ def burst(first_ms, last_ms, peaks_ma):
     return [((first_ms + 0.1 * k) * MS, peaks_ma[k % len(peaks_ma)] * MA) for k in range(n)]
 
 
-FIRE_PULSES = ([(2.0 * MS, 0.2 * MA), (4.1 * MS, 0.3 * MA), (4.2 * MS, 0.8 * MA)]
-               + burst(4.3, 5.9, [1.0, 1.2]) + [(6.1 * MS, 0.25 * MA), (6.2 * MS, 0.25 * MA)])
+BEFORE_TAKEOVER = ([(2.0 * MS, 0.2 * MA), (4.1 * MS, 0.3 * MA), (4.2 * MS, 0.8 * MA)]
+                   + burst(4.3, 5.9, [1.0, 1.2]))
+AFTER_TAKEOVER = [(6.1 * MS, 0.25 * MA), (6.2 * MS, 0.25 * MA)] + burst(6.3, 7.9, [1.0])
+FIRE_PULSES = BEFORE_TAKEOVER + AFTER_TAKEOVER
 
 
 def en_level(t, vp, edges):
@@ -413,18 +421,47 @@ def en_level(t, vp, edges):
     return vp * s
 
 
+def fire_vout(t, t_cross, gain, dip):
+    """VOUT through 0.64 V at t_cross, then up by gain; dip = (time, least VOUT) cuts a V-shaped
+    notch (10 V/ms flanks) into it."""
+    vout = np.where(t < t_cross, 0.64 * np.clip((t - 4.1 * MS) / (t_cross - 4.1 * MS), 0, None),
+                    0.64 + gain * ramp(t, t_cross, 1 * MS))
+    if dip is not None:
+        t_dip, v_least = dip
+        vout = np.minimum(vout, v_least + 10.0 * np.abs(t - t_dip) / MS)
+    return vout
+
+
+def selector(t, vp, vout, t_select):
+    """VDDP: 10 mV under VP through the header (0 V at least), 10 mV under VOUT from t_select
+    (None: never)."""
+    header = np.maximum(vp - 0.01, 0.0)
+    if t_select is None:
+        return header
+    return np.where(t < t_select, header, vout - 0.01)
+
+
 def fire_record(pulses=FIRE_PULSES, en_edges=((4.0 * MS, +1),), t_cross=6.0 * MS, t_latch=1.0 * MS,
-                vp_points=((0, 0.59), (5 * MS, 0.64))):
+                vp_points=((0, 0.59), (5 * MS, 0.64)), gain=0.3, t_select=6.5 * MS, dip=None,
+                drop=(), t_latch_sf=None):
     t = grid(FIRE_END, FIRE_STEP)
     vx, vy = zip(*vp_points)
     vp = np.interp(t, list(vx) + [FIRE_END], list(vy) + [vy[-1]])
     gb, il = gate_and_il(t, pulses)
     vl = 0.35 * ramp(t, 0, 0.2 * MS)
-    vout = 0.64 * np.clip((t - 4.1 * MS) / (t_cross - 4.1 * MS), 0, None)
+    vout = fire_vout(t, t_cross, gain, dip)
     n0 = sine_segments(t, [(0.0, 20e3), (1.0 * MS, F_RING), (4.01 * MS, 8e3)], 0.045, VIN / 2)
-    return make_waves(t, {"vin": VIN, "vp": vp, "en": en_level(t, vp, en_edges), "gb": gb, "il": il,
-                          "vout": vout, "sf": 0.0, "fs": 0.0, "qt": flag(t, vl, t_latch), "vl": vl,
-                          "n0": n0})
+    vec = {"vin": VIN, "vp": vp, "en": en_level(t, vp, en_edges), "gb": gb, "il": il, "vout": vout,
+           "sf": flag(t, vl, t_latch_sf), "fs": 0.0, "qt": flag(t, vl, t_latch), "vl": vl, "n0": n0,
+           "vddp": selector(t, vp, vout, t_select), "vrel": VREL}
+    return make_waves(t, {k: v for k, v in vec.items() if k not in drop})
+
+
+def takeover_reasons(out):
+    """The reasons of the 'takeover 0' note, one string each ([] without a note)."""
+    notes = [n for n in out.notes if n.startswith("takeover 0: ")]
+    assert len(notes) <= 1 and len(out.notes) == len(notes)
+    return notes[0][len("takeover 0: "):].split("; ") if notes else []
 
 
 T_FIRE = 4.2 * MS + GATE_CROSS
@@ -438,9 +475,11 @@ def test_fire_known_answers():
     assert out["ring_freq_khz"] == pytest.approx(12.5, rel=0.005)
     assert out["cycles"] == pytest.approx(T_FIRE * F_RING, rel=0.005)
     assert out["takeover"] == 1
-    assert out["t_takeover_ms"] == pytest.approx(6.0, abs=1e-4)
+    assert out["t_takeover_ms"] == pytest.approx(6.0, abs=1e-4)       # VOUT past VP, not t_w
+    assert out["pulses_after_takeover"] == 17                         # 6.3 .. 7.9 ms
     assert out["il_pk_ma"] == pytest.approx(0.3, rel=1e-3)          # least peak of the burst
     assert out["burst_pulses"] == 19                                  # 4.1 .. 5.9 ms
+    assert out.notes == []
 
 
 def test_fire_t_step_moves_times_not_the_ring():
@@ -452,8 +491,9 @@ def test_fire_t_step_moves_times_not_the_ring():
 
 
 def test_fire_big_pulse_first():
-    pulses = [(4.1 * MS, 0.8 * MA), (4.2 * MS, 0.3 * MA)] + burst(4.3, 5.9, [1.0])
+    pulses = [(4.1 * MS, 0.8 * MA), (4.2 * MS, 0.3 * MA)] + burst(4.3, 5.9, [1.0]) + AFTER_TAKEOVER
     out = fire_figures(fire_record(pulses=pulses))
+    assert out["takeover"] == 1
     assert out["t_fire_ms"] == pytest.approx((4.1 * MS + GATE_CROSS) / MS, abs=1e-5)
     assert out["il_pk_ma"] == pytest.approx(0.3, rel=1e-3)
 
@@ -467,6 +507,7 @@ def test_fire_en_falls_before_vout_passes_vp():
     assert out["il_pk_ma"] == pytest.approx(0.3, rel=1e-3)
     # no take-over happened, so there is no take-over time to report (coldstart does the same)
     assert "t_takeover_ms" not in out
+    assert any(r.startswith("EN fell at 5.505 ms") for r in takeover_reasons(out))
 
 
 def test_fire_en_falls_then_rises_again():
@@ -486,6 +527,8 @@ def test_fire_vout_never_passes_vp():
     out = fire_figures(fire_record(t_cross=20 * MS))
     assert out["takeover"] == 0
     assert "t_takeover_ms" not in out
+    assert "pulses_after_takeover" not in out
+    assert takeover_reasons(out) == ["VOUT never rose past VP after EN rose"]
     assert out["cycles"] == pytest.approx(T_FIRE * F_RING, rel=0.005)
 
 
@@ -503,12 +546,12 @@ def test_fire_vp_without_30mv_rise_keeps_the_row_figures():
     assert out["t_takeover_ms"] == pytest.approx(4.1 + 1.9 * 0.615 / 0.64, abs=1e-4)
 
 
-def test_fire_no_flag_keeps_the_takeover():
+def test_fire_no_flag_gives_no_burst_figures():
+    # no flag latched: EN is no detection, so neither the cycles nor the take-over are figures
     out = {}
-    with pytest.raises(MeasureError, match="flag"):
+    with pytest.raises(MeasureError, match="no flag latched"):
         fire_figures(fire_record(t_latch=None), out)
-    assert "cycles" not in out
-    assert out["takeover"] == 1 and out["t_fire_ms"] == pytest.approx(T_FIRE / MS, abs=1e-5)
+    assert set(out) == {"vp_rise_ms", "t_en_ms"}
 
 
 def test_fire_no_counted_pulse_raises():
@@ -526,6 +569,161 @@ def test_fire_en_never_rises_raises():
     assert "t_fire_ms" not in out and "takeover" not in out
 
 
+# ---- fire: take-over (R13) ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("n, takeover", [(9, 0), (10, 1)])
+def test_fire_takeover_needs_10_counted_pulses(n, takeover):
+    # n counted pulses from 6.3 ms, then 0.3 mA ones (not counted) to 7.9 ms
+    strong = burst(6.3, 6.3 + 0.1 * (n - 1), [1.0])
+    weak = burst(6.3 + 0.1 * n, 7.9, [0.3])
+    pulses = BEFORE_TAKEOVER + AFTER_TAKEOVER[:2] + strong + weak
+    out = fire_figures(fire_record(pulses=pulses))
+    assert out["takeover"] == takeover
+    assert out["pulses_after_takeover"] == n
+    if takeover:
+        assert out["t_takeover_ms"] == pytest.approx(6.0, abs=1e-4)
+        assert takeover_reasons(out) == []
+    else:
+        assert "t_takeover_ms" not in out
+        assert takeover_reasons(out) == ["9 counted pulses after VOUT passed VP at 6 ms, need 10"]
+
+
+@pytest.mark.parametrize("weak_tail, takeover", [(True, 0), (False, 1)])
+def test_fire_takeover_window_ends_at_next_gate_edge(weak_tail, takeover):
+    # the selector switches at 7.5 ms; 10 counted pulses 6.3 .. 7.2 ms. A weak pulse at 7.3 ms ends
+    # the window there (VDDP still on the header); without it the window runs to the record's end.
+    pulses = BEFORE_TAKEOVER + AFTER_TAKEOVER[:2] + burst(6.3, 7.2, [1.0])
+    if weak_tail:
+        pulses = pulses + burst(7.3, 7.9, [0.3])
+    out = fire_figures(fire_record(pulses=pulses, t_select=7.5 * MS))
+    assert out["takeover"] == takeover
+    assert out["pulses_after_takeover"] == 10
+    if weak_tail:
+        assert takeover_reasons(out) == ["VDDP 0.63 V is not above VP 0.64 V at the window's end"]
+
+
+@pytest.mark.parametrize("t_fall, takeover", [(7.0 * MS, 0), (7.4 * MS, 1)])
+def test_fire_takeover_en_falls_inside_window(t_fall, takeover):
+    # EN passes VP/2 falling 5 us after t_fall; the window ends at 7.3 ms
+    out = fire_figures(fire_record(en_edges=((4.0 * MS, +1), (t_fall, -1))))
+    assert out["takeover"] == takeover
+    if takeover:
+        assert out["t_takeover_ms"] == pytest.approx(6.0, abs=1e-4)
+        assert out["il_pk_ma"] == pytest.approx(0.3, rel=1e-3)
+    else:
+        assert takeover_reasons(out) == ["EN fell at 7.005 ms, inside the window ending at 7.3 ms"]
+        # the first burst now runs to EN's fall and takes in the 0.25 mA pulses
+        assert out["il_pk_ma"] == pytest.approx(0.25, rel=1e-3)
+
+
+@pytest.mark.parametrize("dip, takeover", [
+    ((6.8 * MS, 0.54), 0),       # 10 mV under vrel inside the window
+    ((6.8 * MS, 0.56), 1),       # 10 mV over it
+    ((7.6 * MS, 0.54), 1),       # under it after the window
+])
+def test_fire_takeover_vout_under_vrel(dip, takeover):
+    out = fire_figures(fire_record(dip=dip))
+    assert out["takeover"] == takeover
+    if not takeover:
+        assert takeover_reasons(out) == ["VOUT fell to 0.54 V, below the release voltage 0.55 V"]
+
+
+@pytest.mark.parametrize("gain, takeover", [(0.09, 0), (0.11, 1)])
+def test_fire_takeover_vout_rise(gain, takeover):
+    out = fire_figures(fire_record(gain=gain))
+    assert out["takeover"] == takeover
+    if not takeover:
+        assert takeover_reasons(out) == ["VOUT rose 0.09 V over the window, need 0.1 V"]
+
+
+@pytest.mark.parametrize("t_select, takeover", [(6.5 * MS, 1), (7.5 * MS, 0), (None, 0)])
+def test_fire_takeover_vddp_above_vp(t_select, takeover):
+    # the selector switching before t_w passes even though VDDP is under VP at t_x; switching after
+    # t_w fails even though VDDP is over VP at the record's end
+    out = fire_figures(fire_record(t_select=t_select))
+    assert out["takeover"] == takeover
+    if not takeover:
+        assert takeover_reasons(out) == ["VDDP 0.63 V is not above VP 0.64 V at the window's end"]
+
+
+def test_fire_takeover_names_every_failed_condition():
+    out = fire_figures(fire_record(gain=0.05, t_select=None, dip=(6.8 * MS, 0.5)))
+    assert out["takeover"] == 0
+    assert takeover_reasons(out) == ["VOUT fell to 0.5 V, below the release voltage 0.55 V",
+                                     "VOUT rose 0.05 V over the window, need 0.1 V",
+                                     "VDDP 0.63 V is not above VP 0.64 V at the window's end"]
+
+
+@pytest.mark.parametrize("vrel", [
+    pytest.param(lambda t: 0.55 + 0.01 * ramp(t, 0, FIRE_END), id="not-constant"),
+    pytest.param(lambda t: 0.0, id="zero"),
+    pytest.param(lambda t: np.where(t > 7 * MS, np.nan, 0.55), id="nan"),
+])
+def test_fire_garbled_vrel_fails_the_takeover_only(vrel):
+    w = fire_record()
+    vec = {n: w[n] for n in w.names[1:]}
+    vec["vrel"] = vrel(w.t)
+    out = {}
+    with pytest.raises(MeasureError, match="vrel"):
+        fire_figures(make_waves(w.t, vec), out)
+    assert "takeover" not in out and "t_takeover_ms" not in out
+    assert out["cycles"] == pytest.approx(T_FIRE * F_RING, rel=0.005)
+
+
+@pytest.mark.parametrize("name", ["vddp", "vrel"])
+def test_fire_missing_new_vector_raises(name):
+    with pytest.raises(MissingWaveError, match=name):
+        fire_figures(fire_record(drop=(name,)))
+
+
+# ---- fire: false EN (R12) -------------------------------------------------------------------------
+
+VP_NORMAL = ((0, 0.59), (5 * MS, 0.64))                     # 20 mV up at 2.0 ms
+VP_LATE = ((0, 0.59), (4.5 * MS, 0.61), (5 * MS, 0.64))     # 20 mV up at 4.5 ms, after EN
+VP_EARLY = ((0, 0.59), (3.5 * MS, 0.61), (5 * MS, 0.64))    # 20 mV up at 3.5 ms, before EN
+
+
+@pytest.mark.parametrize("t_latch, vp_points, match", [
+    (4.5 * MS, VP_EARLY, "before the last flag latched at 4.51 ms"),
+    (1.0 * MS, VP_LATE, "before VP rose 20 mV above its start at 4.5 ms"),
+])
+def test_fire_en_before_an_event_gives_no_figure(t_latch, vp_points, match):
+    out = {}
+    with pytest.raises(MeasureError, match=match):
+        fire_figures(fire_record(t_latch=t_latch, vp_points=vp_points), out)
+    assert set(out) == {"vp_rise_ms", "t_en_ms"}
+    assert out["t_en_ms"] == pytest.approx(T_EN / MS, abs=1e-4)
+
+
+@pytest.mark.parametrize("t_qt, t_sf", [(1.0 * MS, 4.5 * MS), (4.5 * MS, 1.0 * MS)])
+def test_fire_en_before_the_last_of_two_flags_gives_no_figure(t_qt, t_sf):
+    out = {}
+    with pytest.raises(MeasureError, match="before the last flag latched at 4.51 ms"):
+        fire_figures(fire_record(t_latch=t_qt, t_latch_sf=t_sf), out)
+    assert set(out) == {"vp_rise_ms", "t_en_ms"}
+
+
+@pytest.mark.parametrize("t_latch, vp_points", [(3.5 * MS, VP_NORMAL), (1.0 * MS, VP_EARLY)])
+def test_fire_en_after_both_events_gives_figures(t_latch, vp_points):
+    # the later of the two events is the flag in one case and VP's rise in the other
+    out = fire_figures(fire_record(t_latch=t_latch, vp_points=vp_points))
+    assert out["takeover"] == 1
+    assert out["t_takeover_ms"] == pytest.approx(6.0, abs=1e-4)
+    assert out["cycles"] == pytest.approx(T_FIRE * F_RING, rel=0.005)
+
+
+def test_fire_pump_clocks_stopped_gives_no_figure():
+    # VP flat at 0.59 V and EN up from the preset at 0.05 ms, before the flag latches at 1.01 ms;
+    # the boost and VOUT behave as in a good run
+    out = {}
+    with pytest.raises(MeasureError, match="false EN") as err:
+        fire_figures(fire_record(vp_points=((0, 0.59),), en_edges=((0.05 * MS, +1),)), out)
+    assert "before the last flag latched" in str(err.value)
+    assert "VP never rose 20 mV above its start" in str(err.value)
+    assert set(out) == {"t_en_ms"}
+    assert out["t_en_ms"] == pytest.approx(0.055, abs=1e-4)
+
+
 # ---- coldstart ------------------------------------------------------------------------------------
 # Every node from 0 V; grid 5 us to 6 ms, 0.5 us after, to 20 ms. VP: 0 -> 0.64 V at 10 ms. EN rises
 # at 12 ms (passes VP/2 at 12.005 ms). Macro pin current: 0.2 uA to 6 ms, 0.4 uA to 12.01 ms (time-
@@ -534,6 +732,9 @@ def test_fire_en_never_rises_raises():
 # uA), with a 0.1 uA 3 kHz ripple, then the burst from 12.1 ms (0.3 mA, 0.8 mA, 1.0 mA ...). VOUT is
 # charged from VIN to 40 mV at the start, 20 us behind VP (so it passes VP once, rising, at about
 # 25 us, long before EN), VP passes it at 0.625 ms, and it passes VP again at 15 ms: the take-over.
+# Counted 1.0 mA pulses go on from 15.05 to 19.95 ms (the window ends at the gate edge of 16.05 ms),
+# and the selector moves VDDP from the header to VOUT at 15.5 ms. There are no flags: the coldstart
+# bench has no check of a false EN.
 
 CS_END = 20 * MS
 CS_TEN = 12.005 * MS
@@ -541,10 +742,12 @@ IMACRO_MEAN = (0.2 * 6 + 0.4 * 6.005) / 12.005 * UA
 IL_MEAN = (0.3 * 6 + 0.7 * 6.005) / 12.005 * UA
 
 
-def coldstart_record(pulses=None, en_edges=((12 * MS, +1),), t_cross=15 * MS):
+def coldstart_record(pulses=None, en_edges=((12 * MS, +1),), t_cross=15 * MS, t_select=15.5 * MS,
+                     drop=()):
     t = np.concatenate((np.arange(1200) * 5 * US, 6 * MS + grid(CS_END - 6 * MS, 0.5 * US)))
     if pulses is None:
-        pulses = [(12.1 * MS, 0.3 * MA), (12.2 * MS, 0.8 * MA)] + burst(12.3, 14.9, [1.0])
+        pulses = ([(12.1 * MS, 0.3 * MA), (12.2 * MS, 0.8 * MA)] + burst(12.3, 14.9, [1.0])
+                  + burst(15.05, 19.95, [1.0]))
     vp = 0.64 * ramp(t, 0, 10 * MS)
     imacro = np.where(t < 6 * MS, 0.2 * UA, np.where(t < 12.01 * MS, 0.4 * UA, 5 * UA))
     imacro = imacro + 0.05 * UA * np.sin(2 * np.pi * 2e3 * t)
@@ -552,8 +755,9 @@ def coldstart_record(pulses=None, en_edges=((12 * MS, +1),), t_cross=15 * MS):
     il = il + np.where(t < 6 * MS, 0.3 * UA, 0.7 * UA) + 0.1 * UA * np.sin(2 * np.pi * 3e3 * t)
     vout = np.maximum(0.04 * ramp(t, 20 * US, 100 * US),
                       0.64 * np.clip((t - 12.1 * MS) / (t_cross - 12.1 * MS), 0, None))
-    return make_waves(t, {"vin": VIN, "vp": vp, "en": en_level(t, vp, en_edges), "gb": gb,
-                          "il": il, "imacro": imacro, "vout": vout})
+    vec = {"vin": VIN, "vp": vp, "en": en_level(t, vp, en_edges), "gb": gb, "il": il,
+           "imacro": imacro, "vout": vout, "vddp": selector(t, vp, vout, t_select), "vrel": VREL}
+    return make_waves(t, {k: v for k, v in vec.items() if k not in drop})
 
 
 def test_coldstart_known_answers():
@@ -568,7 +772,9 @@ def test_coldstart_known_answers():
     assert out["t_fire_ms"] == pytest.approx((12.2 * MS + GATE_CROSS) / MS, abs=1e-5)
     assert out["takeover"] == 1
     assert out["t_takeover_ms"] == pytest.approx(15.0, abs=1e-4)
+    assert out["pulses_after_takeover"] == 50
     assert out["il_pk_ma"] == pytest.approx(0.3, rel=0.01)  # least peak of the burst, first pulse
+    assert out.notes == []
 
 
 def test_coldstart_en_falls_before_takeover():
@@ -578,6 +784,7 @@ def test_coldstart_en_falls_before_takeover():
     assert out["takeover"] == 0
     assert "t_takeover_ms" not in out
     assert out["iin_mean_ua"] == pytest.approx((IMACRO_MEAN + IL_MEAN) / UA, rel=0.01)
+    assert out["pulses_after_takeover"] == 0
 
 
 def test_coldstart_no_counted_pulse_leaves_t_fire_out():
@@ -599,6 +806,42 @@ def test_coldstart_power_up_glitch_of_en_is_not_detection():
     out = coldstart_figures(w)
     assert out["t_en_ms"] == pytest.approx(12.005, abs=1e-4)
     assert out["iin_macro_ua"] == pytest.approx(IMACRO_MEAN / UA, rel=0.01)
+
+
+def test_coldstart_takeover_needs_the_selector():
+    out = coldstart_figures(coldstart_record(t_select=None))
+    assert out["takeover"] == 0
+    assert "t_takeover_ms" not in out
+    assert takeover_reasons(out) == ["VDDP 0.63 V is not above VP 0.64 V at the window's end"]
+    assert out["iin_mean_ua"] == pytest.approx((IMACRO_MEAN + IL_MEAN) / UA, rel=0.01)
+
+
+def test_coldstart_has_no_false_en_check():
+    # no flag columns at all, which the fire bench would score as a false EN
+    w = coldstart_record()
+    assert "qt" not in w and "vl" not in w
+    out = coldstart_figures(w)
+    assert out["takeover"] == 1 and "t_fire_ms" in out and "il_pk_ma" in out
+
+
+@pytest.mark.parametrize("name", ["vddp", "vrel"])
+def test_coldstart_missing_new_vector_raises(name):
+    out = {}
+    with pytest.raises(MissingWaveError, match=name):
+        coldstart_figures(coldstart_record(drop=(name,)), out)
+    assert "takeover" not in out
+    assert out["iin_mean_ua"] == pytest.approx((IMACRO_MEAN + IL_MEAN) / UA, rel=0.01)
+
+
+def test_coldstart_garbled_vrel_keeps_the_currents():
+    w = coldstart_record()
+    vec = {n: w[n] for n in w.names[1:]}
+    vec["vrel"] = 0.55 + 0.01 * ramp(w.t, 0, CS_END)
+    out = {}
+    with pytest.raises(MeasureError, match="coldstart: takeover: vrel is not constant"):
+        coldstart_figures(make_waves(w.t, vec), out)
+    assert "takeover" not in out
+    assert out["iin_mean_ua"] == pytest.approx((IMACRO_MEAN + IL_MEAN) / UA, rel=0.01)
 
 
 # ---- main -----------------------------------------------------------------------------------------
@@ -657,6 +900,49 @@ def test_main_missing_vector_is_reported(tmp_path, monkeypatch, capsys):
     assert len(other) == 1 and other[0].startswith("post: clamp:") and "n0" in other[0]
 
 
+def run_fire(w, tmp_path, monkeypatch, capsys):
+    """main() on w written as fire.txt: the printed figures and the other lines."""
+    write_wrdata(tmp_path / "fire.txt", w)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["fire"]) == 0
+    captured = capsys.readouterr()
+    assert captured.err == ""
+    return printed(captured.out)
+
+
+FIRE_FIGURES = {"vp_rise_ms", "t_en_ms", "takeover", "pulses_after_takeover", "il_pk_ma",
+                "burst_pulses", "t_fire_ms", "ring_freq_khz", "cycles"}
+
+
+def test_main_fire_takeover(tmp_path, monkeypatch, capsys):
+    figures, other = run_fire(fire_record(), tmp_path, monkeypatch, capsys)
+    assert other == []
+    assert set(figures) == FIRE_FIGURES | {"t_takeover_ms"}
+    assert figures["takeover"] == 1
+    assert figures["t_takeover_ms"] == pytest.approx(6.0, abs=1e-4)
+
+
+def test_main_fire_prints_the_reason_of_takeover_0(tmp_path, monkeypatch, capsys):
+    figures, other = run_fire(fire_record(gain=0.09), tmp_path, monkeypatch, capsys)
+    assert other == ["post: takeover 0: VOUT rose 0.09 V over the window, need 0.1 V"]
+    assert set(figures) == FIRE_FIGURES
+    assert figures["takeover"] == 0
+    assert figures["pulses_after_takeover"] == 17
+
+
+def test_main_fire_false_en(tmp_path, monkeypatch, capsys):
+    figures, other = run_fire(fire_record(t_latch=4.5 * MS), tmp_path, monkeypatch, capsys)
+    assert set(figures) == {"vp_rise_ms", "t_en_ms"}
+    assert len(other) == 1
+    assert other[0].startswith("post: fire: ") and "false EN" in other[0] and "flag" in other[0]
+
+
+def test_main_fire_missing_vddp(tmp_path, monkeypatch, capsys):
+    figures, other = run_fire(fire_record(drop=("vddp",)), tmp_path, monkeypatch, capsys)
+    assert set(figures) == {"vp_rise_ms", "t_en_ms"}
+    assert len(other) == 1 and other[0].startswith("post: fire: ") and "vddp" in other[0]
+
+
 def test_main_missing_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["ring"]) == 1
@@ -669,6 +955,8 @@ def test_main_missing_file(tmp_path, monkeypatch, capsys):
     ("clamp", "not a number"),       # a letter O in a number
     ("ring", "columns"),             # a row one column short
     ("race", "non-finite"),          # nan
+    ("fire", "columns"),             # the last row without vrel
+    ("coldstart", "non-finite"),     # nan in vrel
 ])
 def test_main_garbled_file(bench, match, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", os.path.join(CASES, "garbled"))
