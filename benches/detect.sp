@@ -31,7 +31,7 @@ xcen en 0 cap_cmim w=6.3u l=6.3u
 
 .control
 set num_threads=1
-tran 20u 276m 0 3u uic
+tran 10n 276m 0 3u uic
 let idet = i(vsense)
 * first rise of EN through half its rail (the first millisecond, VP < 20 mV, is skipped)
 meas tran t_cross when v(en)=v(vpd)/2 rise=1 td=1m

@@ -1,31 +1,16 @@
-* fire: the macro fires from just below its detect voltage (rows fire_300_cycles, takeover_corners; design
-* review R1, R8)
-* Circuit: hoard_ember with the bench parts (TEG model into VIN, inductor VIN-LX, output network on VOUT;
-* ammeter vil into the inductor, positive while it charges), and beside it a second detector (xdm) with its
-* 60 fF enable load, fed by a bench ramp through 1 Mohm into 20 pF.
-* Run 1: the TEG held off (it steps at 1 s) and the macro's presets at 0 V (run3 = 0), so the macro rests;
-* xdm's VP ramps from 0.3 V to 0.95 V over 13 ms; this corner's
-* detect voltage is VP where xdm's EN first passes half of VP.
-* Run 2: xdm's VP ramps to that detect voltage less 30 mV (vpre) and holds; xdm's inner nodes at the end are
-* the state of a detector that has seen VP rise slowly to vpre.
-* Run 3: VP pre-set to vpre and each pump ladder node k to its graded state VIN + k (VP - VIN) / 24 (design
-* review R8, first cut of the loaded state), each with its capacitor's inner node; the macro's detector
-* pre-set to the state of run 2 (a detector whose nodes all start at 0 V with VP at 0.6 V reads as fired);
-* the pulse generator's enable inverter output at VP; every other node at 0 V; the TEG steps at t = 0 with
-* a 10 us edge. The run stops once VOUT is 0.2 V past VP (clearly past the take-over) or at 40 ms.
-* Figures: vdet_fire_v (run 1); from the post script: cycles (main-ring cycles from the TEG step to the first
-* switch pulse, the ring frequency taken after the race), t_fire_ms, takeover (1 if VOUT passes VP before the
-* detector releases), t_takeover_ms, il_pk_ma (least inductor peak of the first burst), vp_rise_ms (VP's
-* first 30 mV rise, design review R8).
+* fire: the macro fires from just below its detect voltage
+* Run 1 rests the macro (the TEG steps at 1 s) and ramps a second detector xdm from 0.3 V to 0.95 V and
+* back to 0.3 V: this corner's detect and release voltages. Run 2 ramps xdm to the detect voltage less
+* 30 mV and holds it there, so that its inner nodes settle with EN low. Run 3 presets VP there, each pump
+* ladder node k to VIN + k (VP - VIN) / 24 with its capacitor's inner node, and the macro's detector to the
+* state of run 2 (a detector whose nodes start at 0 V with VP at 0.6 V reads as fired); the TEG steps at
+* t = 0 and the run goes on to the 12th switch pulse after the first crossing of VOUT over VP.
 .include $ROOT/cells/main_ring.spice
 .include $ROOT/cells/clk_driver.spice
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/charger.spice
 .include $ROOT/cells/hoard_ember.spice
 .include $ROOT/benches/parts.spice
-* reltol 1e-4 here (the configuration's 1e-3 serves the benches without the boost): at 1e-3 the
-* Schottky's inner node stops the transient with 'timestep too small' when it starts to conduct.
-.option reltol=1e-4
 .param tteg=1 vpre=0.62 vramp=0 vtop=0.95 run3=0 d_x=0 d_n1=0 d_n2=0 d_n3=0 d_nf=0 d_y=0 d_z=0 d_en=0 d_xcx1=0
 xteg vin 0 teg_src tdel={tteg}
 xdut vin lx vout 0 hoard_ember
@@ -33,14 +18,26 @@ vil vin ila 0
 xl ila lx bench_ind
 xout vout 0 bench_out
 * the detector alone: its detect voltage (run 1) and its state at vpre (run 2)
-vrm vrms 0 pwl(0 0 0.2m {0.3*vramp} 13.2m {vtop*vramp} 14m {vtop*vramp})
+vrm vrms 0 pwl(0 0 0.2m {0.3*vramp} 13.2m {vtop*vramp} 14m {vtop*vramp} 27m {0.3*vramp})
 rrm vrms vdm 1meg
 xcdm vdm 0 cap_cmim w=115u l=115u
 xdm vdm enm 0 detector
 xcenm enm 0 cap_cmim w=6.3u l=6.3u
 bdm ddm 0 v=v(enm)-0.5*v(vdm)
-* bench probe for the stop condition only (reads two nodes, loads none)
-bdto dto 0 v=v(vout)-v(xdut.vp)
+* stop probe: VOUT over VP once EN is up, reads three nodes
+bdto dto 0 v=(v(xdut.en) > 0.3) ? v(vout)-v(xdut.vp) : -1
+
+* Time-step pacer, a simulator aid outside the macro. Once the detector's comparator output rises, a
+* digital oscillator forces a time point every 50 ns, because ngspice retries a failed Newton step from
+* the diverged iterate and the PSP models never recover from a step that jumps a fast edge of the
+* detector or the pulse generator. It reads one node and drives an isolated dummy net.
+bpc pc 0 v=v(xdut.xdet.y)
+apace pc pclk pacer
+adac [pclk] [pdum] pacer_dac
+rpdum pdum 0 1meg
+.model pacer d_osc(cntl_array=[0 0.05 0.1 2] freq_array=[1 1 1e7 1e7] duty_cycle=0.5 init_phase=0
++ rise_delay=1n fall_delay=1n)
+.model pacer_dac dac_bridge(out_low=0 out_high=0 out_undef=0 t_rise=1n t_fall=1n)
 .ic v(xdut.vp)={run3*(vpre)} v(xdut.xchg.xpump.xcvp.1)={run3*(vpre)} v(xdut.xpg.enb)={run3*(vpre)}
 .ic v(xdut.xchg.xpump.n1)={run3*(vdd+1*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc1.1)={run3*(vdd+1*(vpre-vdd)/24)} v(xdut.xchg.xpump.n2)={run3*(vdd+2*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc2.1)={run3*(vdd+2*(vpre-vdd)/24)} v(xdut.xchg.xpump.n3)={run3*(vdd+3*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc3.1)={run3*(vdd+3*(vpre-vdd)/24)}
 .ic v(xdut.xchg.xpump.n4)={run3*(vdd+4*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc4.1)={run3*(vdd+4*(vpre-vdd)/24)} v(xdut.xchg.xpump.n5)={run3*(vdd+5*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc5.1)={run3*(vdd+5*(vpre-vdd)/24)} v(xdut.xchg.xpump.n6)={run3*(vdd+6*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc6.1)={run3*(vdd+6*(vpre-vdd)/24)}
@@ -53,14 +50,21 @@ bdto dto 0 v=v(vout)-v(xdut.vp)
 .ic v(xdut.xdet.x)={run3*(d_x)} v(xdut.xdet.n1)={run3*(d_n1)} v(xdut.xdet.n2)={run3*(d_n2)} v(xdut.xdet.n3)={run3*(d_n3)} v(xdut.xdet.nf)={run3*(d_nf)} v(xdut.xdet.y)={run3*(d_y)} v(xdut.xdet.z)={run3*(d_z)} v(xdut.en)={run3*(d_en)} v(xdut.xdet.xcx.1)={run3*(d_xcx1)}
 .control
 set num_threads=1
+
+* Keep trtol at 7: ngspice drops it to 1 when XSPICE devices are present, which nearly triples the
+* time points before the burst, and the pacer already bounds the step during it.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 alterparam vramp=1
 reset
 save v(vdm) v(ddm)
-tran 1n 13.2m 0 10u uic
+tran 1n 27m 0 10u uic
 meas tran tdm when v(ddm)=0 rise=1 td=0.5m
 meas tran vdet_fire_v find v(vdm) at=tdm
+meas tran trm when v(ddm)=0 fall=1 td=14m
+meas tran vrel_fire_v find v(vdm) at=trm
+set vrel_value = "$&vrel_fire_v"
 let vpre_new = vdet_fire_v - 0.03
 alterparam vpre = $&vpre_new
 alterparam vtop = $&vpre_new
@@ -89,9 +93,42 @@ alterparam vramp = 0
 alterparam tteg = 0
 alterparam run3 = 1
 reset
-save v(vin) v(xdut.vp) v(xdut.en) v(xdut.xpg.gb) i(vil) v(vout) v(dto) v(xdut.sf) v(xdut.fs) v(xdut.xchg.xcore.xrace.qt) v(xdut.xchg.xcore.xrace.vl) v(xdut.xchg.xcore.xring.n0)
-stop when v(dto) > 0.2
+save v(vin) v(xdut.vp) v(xdut.en) v(xdut.xpg.gb) i(vil) v(vout) v(dto) v(xdut.sf) v(xdut.fs) v(xdut.xchg.xcore.xrace.qt) v(xdut.xchg.xcore.xrace.vl) v(xdut.xchg.xcore.xring.n0) v(xdut.xpg.vddp)
+
+* count the ring's rising edges over the first 0.5 ms, then run to 330 ring cycles (the row's 300 and
+* a margin) or 40 ms, whichever is first, or to the first crossing of VOUT over VP
+stop when time > 0.5m
 tran 1n 40m 0 4u uic
+let n0 = v(xdut.xchg.xcore.xring.n0)
+let len = length(n0)
+let jumps = (n0[1,len-1] gt 0.05) - (n0[0,len-2] gt 0.05)
+let nrise = mean(jumps gt 0.5) * (len - 1)
+let t_stop = 40e-3
+if nrise >= 2
+  let t_stop = 330 * time[len-1] / nrise
+end
+if t_stop > 40e-3
+  let t_stop = 40e-3
+end
+delete all
+stop when v(dto) > 0
+stop when time > $&t_stop
+resume
+
+* on a crossing, run to the 12th rising edge of the switch gate after it
+let len = length(time)
+if v(dto)[len-1] > 0
+  let pulses = 0
+  while pulses < 12
+    delete all
+    stop when v(xdut.xpg.gb) < 0.1
+    resume
+    delete all
+    stop when v(xdut.xpg.gb) > 0.2
+    resume
+    let pulses = pulses + 1
+  end
+end
 let vin = v(vin)
 let vp = v(xdut.vp)
 let en = v(xdut.en)
@@ -103,6 +140,8 @@ let fs = v(xdut.fs)
 let qt = v(xdut.xchg.xcore.xrace.qt)
 let vl = v(xdut.xchg.xcore.xrace.vl)
 let n0 = v(xdut.xchg.xcore.xring.n0)
-wrdata fire.txt vin vp en gb il vout sf fs qt vl n0
+let vddp = v(xdut.xpg.vddp)
+let vrel = 0*vp + $vrel_value
+wrdata fire.txt vin vp en gb il vout sf fs qt vl n0 vddp vrel
 .endc
 .end

@@ -1,10 +1,8 @@
-* charger: the macro's front end, from the TEG to the pump output VP.
-* Ports: VIN (TEG side), VSS, VP (pump output, with its reservoir and clamp), SF, FS (latched flags).
-* Core (main ring + corner race), one clock driver per pump stage (odd stages on P, even on PB), the Dickson
-* pump with its reservoir, and the clamp. The race, ring and clamp benches load this level; hoard_ember adds
-* the detector and the pulse generator.
+* Charger: core, drivers, pump and clamp
 .subckt charger VIN VSS VP SF FS
 xcore VIN VSS VP SF FS P PB core
+
+* clock drivers, odd stages on P, even on PB
 xdrv1 P CK1 VIN VSS SF FS clk_driver
 xdrv2 PB CK2 VIN VSS SF FS clk_driver
 xdrv3 P CK3 VIN VSS SF FS clk_driver
@@ -29,9 +27,12 @@ xdrv21 P CK21 VIN VSS SF FS clk_driver
 xdrv22 PB CK22 VIN VSS SF FS clk_driver
 xdrv23 P CK23 VIN VSS SF FS clk_driver
 xdrv24 PB CK24 VIN VSS SF FS clk_driver
+
+* pump and clamp on VP
 xpump VIN VP VSS CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CK16 CK17 CK18 CK19 CK20 CK21 CK22 CK23 CK24 pump
 xclamp VP VSS clamp
-* estimated wire loads of the long nets until drawn: the two tap lines 20 fF, each stage clock 20 fF, VP 50 fF
+
+* wire load estimates until drawn, taps 20 fF, VP 50 fF, stage clocks 20 fF
 cwp P VSS 20f
 cwpb PB VSS 20f
 cwvp VP VSS 50f

@@ -1,20 +1,15 @@
-* pump: Dickson charge pump from VDD (the TEG side) to VP, with the reservoir Cvp.
-* Ports: VDD VP VSS CK1..CK24 (odd stages on the P phase, even on PB).
-* 24 stages of 10 pF (cap_cmim 81.6u x 81.6u, 1.5 fF/um2). A diode-connected stage gains the clock swing
-* coupled onto its node (about 72 mV) less the drop that balances its forward charge against the reverse
-* leakage at Vgs = 0 (about 35 mV): about 35-40 mV a stage, so 18 stages left Voc near 0.7 V and VP stalled
-* just under the detector's 0.64 V at tt; 24 stages should put Voc near 0.95 V (estimate from the stage gain, not
-* measured: in the CI run VP reached 0.642 V at 67 ms and was still rising).
-* Transfer devices: PMOS, each in its own n-well tied to its downstream node, gate on that node too, so a
-* reverse-biased device sits at Vgs = 0 (PMOS, not NMOS: an NMOS in the p-substrate would lose 0.1-0.3 V of
-* threshold to body effect at the upper stages). 400u/0.13u in 80 fingers of 5u: the shortest PMOS is the
-* strongest at |Vgs| < 0.1 V (0.195 nA/um tt at 100 mV), and the transfer of a stage's 0.3-0.5 pC must end
-* within a half period at a drop of a few tens of mV; its 1 pF of gate and junctions costs 10% of the
-* stage coupling.
-* Cvp = 150 pF (cap_cmim 316u x 316u): holds the first burst of the pulse generator (8 pulses of 2-3 pC at
-* tt) between Vdet and release; 200 pF charged a third slower.
-* Junction areas and perimeters: the kit's subcircuits compute them from w and ng (left so here).
+* Dickson pump with reservoir
 .subckt pump VDD VP VSS CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CK16 CK17 CK18 CK19 CK20 CK21 CK22 CK23 CK24
+* ladder, 24 stages of 10 pF
+* about 35-40 mV a stage, the 72 mV coupled swing less a 35 mV drop that balances the reverse leakage
+* 18 stages stalled VP under the detector's 0.64 V at tt (Voc near 0.7 V). 24 stages should give Voc near
+* 0.95 V, an estimate from the stage gain (CI run, VP 0.642 V at 67 ms and still rising).
+* transfer PMOS, n-well and gate on the downstream node, Vgs = 0 when reverse-biased
+* PMOS, not NMOS, because an NMOS in the p-substrate loses 0.1-0.3 V of threshold to body effect at the
+* upper stages.
+* 400u/0.13u, shortest L strongest at |Vgs| < 0.1 V (0.195 nA/um tt at 100 mV)
+* passes 0.3-0.5 pC in a half period at a few tens of mV, its 1 pF costs 10% of the coupling
+* 80 fingers of 5u
 xt1 n1 n1 VDD n1 sg13_lv_pmos w=400u l=0.13u ng=80
 xc1 n1 CK1 cap_cmim w=81.6u l=81.6u
 xt2 n2 n2 n1 n2 sg13_lv_pmos w=400u l=0.13u ng=80
@@ -63,10 +58,16 @@ xt23 n23 n23 n22 n23 sg13_lv_pmos w=400u l=0.13u ng=80
 xc23 n23 CK23 cap_cmim w=81.6u l=81.6u
 xt24 n24 n24 n23 n24 sg13_lv_pmos w=400u l=0.13u ng=80
 xc24 n24 CK24 cap_cmim w=81.6u l=81.6u
+
 * output device, as the transfer devices
 xto VP VP n24 VP sg13_lv_pmos w=400u l=0.13u ng=80
+* Cvp 150 pF holds the first burst (8 pulses of 2-3 pC at tt) from Vdet to release
+* 200 pF charged a third slower
+* A bench preset of VP must also name Cvp's inner node (xcvp.1). cap_cmim has 55 mohm before its plate,
+* so a preset of the outer node alone leaves the capacitor empty. The same holds for the flying capacitors.
 xcvp VP VSS cap_cmim w=316u l=316u
-* estimated wire load of each ladder node, 5 fF (long runs across the capacitor array)
+
+* wire load estimates until drawn, 5 fF a ladder node across the capacitor array
 cw1 n1 VSS 5f
 cw2 n2 VSS 5f
 cw3 n3 VSS 5f

@@ -90,7 +90,7 @@ minutes at 70 C; the clamp bench runs past its minutes at 300 mV (see signoff/pe
 On a fresh machine with the tools above, from the repository's root:
 
 - `make coldstart` — the main job: the whole macro from cold at typical, 100 mV behind 27 ohm, until the boost
-  output takes over; it prints the figures and draws `docs/coldstart_tt.png` (VIN, VP, EN, GB, inductor current
+  output takes over; it prints the figures and draws `doc/coldstart_tt.png` (VIN, VP, EN, GB, inductor current
   and VOUT against time).
 - `make test` — the tests: pytest on the measurement package, then `signoff run signoff/hoard_ember.toml`, then
   the pending list. `.ci/run` installs what the project uses and runs this.

@@ -17,11 +17,30 @@ Each note: what failed, why, and the fix. Figures are from scratch ngspice runs 
   the inner node started at 0 V, so Cvp emptied VP through 55 mohm in the first step (the ring bench's VP
   preset was lost) and in the fire bench the surge stopped ngspice at its first time point ('timestep too
   small' at the Schottky). Fix: each preset also names the capacitor's inner node (`v(...xcvp.1)`).
-- **The Schottky's inner node stops the transient.** schottky_nbl1 puts its diode behind 34 ohm (40 units)
-  on a node with femtofarads of its own; at reltol 1e-3 the pulse generator bench ended with 'timestep too
-  small' there at tt, and at reltol 1e-4 it ran clean (scratch, all four VDDP levels). In place: the
-  benches with the boost (pulse_gen, fire, coldstart) set reltol 1e-4, and the configuration adds chgtol
-  1e-15. Whole-macro runs still stop there (see 'Still open' below).
+- **A failed Newton step ends the run ('timestep too small').** Whole-macro transients stopped with that
+  message, named at the kit Schottky's inner node, at quiet moments and at the detector's first trip (the
+  first cut's CI cold start at 67.3 ms, with VP at the detect voltage). The Schottky was not the cause: a
+  deck of the detector alone, with VP preset to 0.7 V and its inner nodes at 0 V, stopped at its first time
+  point with the message named at VP, and passed when any one of three devices was removed or when the
+  first step was 10 ns instead of 100 ns. ngspice retries a failed step from the diverged iterate instead
+  of the last solution, and the kit's PSP models (Verilog-A through OSDI) have no voltage limiting, so once
+  a step jumps a fast edge and Newton diverges, every smaller step fails too and the element named is
+  arbitrary. Fix: every bench gives tran a small print step (10 ns or less), because the first step is a
+  tenth of it; the benches with the boost add a time-step pacer (an XSPICE oscillator reading the
+  detector's comparator node) that forces a time point every 50 ns once the detector trips. Scratch runs
+  of the burst (VP preset to 0.7 V, 150 us, 12 pulses, trtol 7): reltol 1e-3 with no pacer stopped at
+  3.8 us, at the first edge of the switch gate; reltol 1e-4 with no pacer stopped at 196 us; reltol 1e-3
+  with a time point forced every 250 ns stopped at 4.3 us, and with one every 50 ns or 25 ns it ran
+  through.
+- **XSPICE devices cost a factor of three before the burst.** ngspice sets trtol to 1 when a deck holds an
+  XSPICE device, and a charger run then took 2.8 times the Newton iterations of trtol 7 (3 ms at tt,
+  scratch). Fix: the benches with the pacer set `xtrtol=7`; the pacer bounds the step during the burst.
+- **The boost's off-phase costs thousands of time points a pulse.** After each pulse the switch node rings
+  with the inductor's 2 pF and the switch and Schottky capacitance at about 6.7 MHz, and the bench
+  inductor's series loss (6.9 ohm, Q 20 at 100 kHz) barely damps it, so the steps fall to a few ns over the
+  whole off-phase (about 0.3 us of simulated time a second of CPU through a burst). Not changed: it is the
+  bench part's stated model; the benches keep the boost part of a run short, about 20 switch periods past
+  the take-over.
 - **A node named like a port is that port.** Inside corner_detect the sf flag pump's output was named `fs`,
   which SPICE (case-blind) joined to the port FS: the sf pump drove the fs flag. Fix: flag-pump outputs are
   fpt, fps, fpf.
@@ -117,15 +136,6 @@ Each note: what failed, why, and the fix. Figures are from scratch ngspice runs 
 
 ## Still open
 
-- **Whole-macro transients stop with 'timestep too small', reported at the kit Schottky's inner node.** The
-  CI run's cold start (tt, reltol 1e-4) stopped at 67.3 ms with VP at 0.642 V and EN still low; the fire
-  bench at tt stopped 20.8 ms into its third run; a scratch cold start at reltol 1e-3 stopped at 70.06 ms.
-  A short repro (the fire deck started just above Vdet) stops at about 17 us at a quiet moment: LX at VIN,
-  VOUT near 0, EN low. Tried in that repro, each failing the same way: klu, trap, itl4 100 with maxord 2,
-  gmin 1e-11, a 10 pF capacitor on LX, ideal resistors in place of the pulse generator's rhigh and rppd, a
-  plain diode in place of schottky_nbl1 (the error then names that diode), and no bench B-source probe.
-  chgtol 1e-16 with trtol 1 passed the point but then advanced a few us an hour. The pulse generator's own
-  bench runs clean at reltol 1e-4, so the cause lies in how the block sits in the macro; not found yet.
 - **Bench lengths in milliseconds do not fit every corner.** The ring (12 ms) and race (60 ms) benches hold
   one ring cycle at ss_cold and tens of thousands at 70 C, and the clamp bench (4 ms at 300 mV) millions of
   steps: in the CI run ss_cold gave no figure and the 70 C and 300 mV runs stopped at their minutes. Fix
