@@ -1,5 +1,6 @@
 # hoard-ember: build, benches and checks.
-# `make coldstart` runs the main job (the cold start at typical) and draws doc/coldstart_tt.png;
+# `make coldstart` runs the main job (the cold start at typical) and draws doc/coldstart_tt.png and
+# doc/coldstart_burst_tt.png;
 # `make test` runs the tests: pytest on the measurement package, then signoff on each configuration.
 # Both start with `make setup`, which installs the Python packages the project imports.
 SHELL := /bin/bash
@@ -33,6 +34,7 @@ test: pytest
 coldstart: setup
 	@status=0; signoff sim $(CONFIG) coldstart --corner tt --samples 0 || status=$$?; \
 	$(PYTHON) -m hoard.figures coldstart build/signoff/hoard_ember.sim.coldstart/spec/coldstart/tt/coldstart.txt doc/coldstart_tt.png; \
+	$(PYTHON) -m hoard.figures burst build/signoff/hoard_ember.sim.coldstart/spec/coldstart/tt/coldstart.txt doc/coldstart_burst_tt.png; \
 	exit $$status
 
 # the pulse generator at four supply levels (no row uses it, so signoff run does not)
