@@ -60,10 +60,17 @@ alterparam vramp=1
 reset
 save v(vdm) v(ddm)
 tran 1n 27m 0 10u uic
+let vdet_fire_v = 0
 meas tran tdm when v(ddm)=0 rise=1 td=0.5m
 meas tran vdet_fire_v find v(vdm) at=tdm
 meas tran trm when v(ddm)=0 fall=1 td=14m
 meas tran vrel_fire_v find v(vdm) at=trm
+
+* end the deck when the ramp gave no detect voltage: runs 2 and 3 would start from a made-up preset
+if vdet_fire_v < 0.3
+  echo "fire: the detector did not fire on the ramp; runs 2 and 3 skipped"
+  quit
+end
 set vrel_value = "$&vrel_fire_v"
 let vpre_new = vdet_fire_v - 0.03
 alterparam vpre = $&vpre_new
