@@ -10,12 +10,15 @@ generator that drives the boost switch, which takes its own supply from the boos
 the pump's.
 
 Status: first cut, every block on transistors (schematic). In the CI run described under Results (commit
-67bad41, schematic), at the typical corner the race latches the tt
-flag from cold, the ring swings 93 mV at 12 kHz with its pump load, and VP climbs to the detector's 0.64 V
-in about 67 ms; the whole-macro transient then stops in ngspice ('timestep too small', reported at the kit
-Schottky's inner node), so the cold start to take-over (row function_typical) is not shown yet. The
-corners, the drawn core and the Verilog-A model are the next steps; every open item is listed in
-`signoff/pending`, which `make test` prints.
+1f05052), the whole macro starts from cold at the typical corner (the race bench latches the tt flag at 9.4 ms),
+VP reaches the detector's 0.650 V and EN rises at 69.89 ms, the first switch pulse follows 5 us later, and
+VOUT passes VP at 69.98 ms after 7 pulses and keeps rising for the 11 pulses that follow, with the pulse
+generator fed from VOUT (rows function_typical and input_current met). From 30 mV below its detect voltage
+the macro fires within 265 ring cycles at tt, but at the three 70 C corners the pump cannot hold VP there,
+and at ss_cold the bench has no detect voltage. The corners, the drawn core and the Verilog-A model are the
+next steps; every open item is listed in `signoff/pending`, which `make test` prints.
+
+![First burst of the cold start at tt (CI run of 1f05052, schematic)](doc/coldstart_burst_tt.png)
 
 ## Block diagram
 
@@ -51,26 +54,28 @@ corners, the drawn core and the Verilog-A model are the next steps; every open i
 ## Results
 
 The table that `signoff run` left (build/signoff/hoard_ember/spec/table.md) after the whole of `.ci/run` in a
-fresh clone of commit 67bad41 (2026-12-20, this machine, 8 cores). Every figure is from the schematic
-(transistors, kit PSP models, estimated wire loads); nothing is drawn and the model is not built. Verdict:
-SIGNOFF OPEN, every miss on the pending list. "not measured" rows: the fire and coldstart runs stop with
-'timestep too small' in ngspice; the ring and race benches give no figure at ss_cold and run past their
-minutes at 70 C; the clamp bench runs past its minutes at 300 mV (see signoff/pending).
+fresh clone of commit 1f05052 (2026-12-21, this machine, 8 cores, empty HOME). Every figure is from the
+schematic (transistors, kit PSP models, estimated wire loads); nothing is drawn and the model is not built.
+Verdict: SIGNOFF OPEN, every miss on the pending list. In the "not measured" rows the fire bench does not
+fire at 70 C or at ss_cold, the ring and race benches give no figure at ss_cold and run past their minutes
+at 70 C, the clamp bench runs past its minutes at 300 mV, and the model is not built (see `signoff/pending`).
+The fire bench met both of its rows at tt in that run (265 ring cycles to the first switch pulse, take-over
+at 21.74 ms); a row shows a figure only when every corner gives one.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Main-ring cycles from TEG step to first switch pulse, 100 mV, pump output started at Vdet - 30 mV (transistors, core extracted once drawn) | at most 300 |  | cycles |  |  |  | not measured |
-| Cold start to take-over (VOUT feeds the pulse generator), 100 mV, every node from 0 V (transistors) | at most 100 |  | ms |  |  |  | not measured |
+| Cold start to take-over (VOUT feeds the pulse generator), 100 mV, every node from 0 V (transistors) | at most 100 | 69.978 | ms | tt | 69.978 | 69.978 | met on the schematic |
 | The first burst wakes the boost: VOUT passes VP before the detector releases, from Vdet - 30 mV (transistors, every corner) | at least 1 |  | flag |  |  |  | not measured |
 | Main-ring swing at 100 mV, drivers and pump attached (transistors) | at least 80 |  | mV |  |  |  | not measured |
 | Main-ring swing at 100 mV, 20 mismatch samples at typical (transistors) | at least 80 | 91.545 | mV | tt sample 15 | 91.545 | 94.297 | met on the schematic |
 | Corner flags latched from cold, once the three race rings have stopped and the flag rail is handed over (transistors) | at least 1, at most 1 |  | flags |  |  |  | not measured |
-| Detect voltage, first enable on a ramp from 0 V, 0 to 70 C (transistors) | at least 0.5, at most 0.8 | 0.74293 | V | sf_hot temp=70 | 0.56596 | 0.74293 | met on the schematic |
-| Detect voltage, 20 mismatch samples at typical (transistors) | at least 0.5, at most 0.8 | 0.63231 | V | tt sample 8 | 0.63231 | 0.65533 | met on the schematic |
+| Detect voltage, first enable on a ramp from 0 V, 0 to 70 C (transistors) | at least 0.5, at most 0.8 | 0.74392 | V | sf_hot temp=70 | 0.56597 | 0.74392 | met on the schematic |
+| Detect voltage, 20 mismatch samples at typical (transistors) | at least 0.5, at most 0.8 | 0.63236 | V | tt sample 8 | 0.63236 | 0.65543 | met on the schematic |
 | Detector supply current, core and buffers, input at 0.4 V (transistors) | at most 5 | 0.79912 | nA | ff_hot | 0.79912 | 0.79912 | met on the schematic |
 | Highest pump output at 300 mV input (transistors) | at most 1.3 |  | V |  |  |  | not measured |
 | Pump-output ripple over the last 20 main-ring periods at 300 mV input: the clamp loop settles (transistors) | at most 50 |  | mV |  |  |  | not measured |
-| Mean input current from TEG step to detection, 100 mV (transistors) | at most 1 |  | uA |  |  |  | not measured |
+| Mean input current from TEG step to detection, 100 mV (transistors) | at most 1 | 0.46934 | uA | tt | 0.46934 | 0.46934 | met on the schematic |
 | Start-up time, TEG step to first switch pulse, 150 mV (model, extracted-core parameters) | at most 20 |  | ms |  |  |  | not measured |
 | Start-up time, TEG step to first switch pulse, 100 mV (model, extracted-core parameters) | at most 100 |  | ms |  |  |  | not measured |
 | Pump charging current at 0.4 V output, 100 mV input: model against transistors | at most 20 |  | % |  |  |  | not measured |
@@ -79,7 +84,8 @@ minutes at 70 C; the clamp bench runs past its minutes at 300 mV (see signoff/pe
 
 ## What the project needs
 
-- ngspice (45 here) and the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
+- ngspice (45 here) with its XSPICE code models (the fire and coldstart benches use d_osc and dac_bridge),
+  and the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
 - `signoff`, the project's sign-off tool: it runs the benches at the corners of
   `signoff/hoard_ember.limits.toml` and judges every row. Its last line is the verdict, and only
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -91,14 +97,21 @@ On a fresh machine with the tools above, from the repository's root:
 
 - `make coldstart` — the main job: the whole macro from cold at typical, 100 mV behind 27 ohm, until the boost
   output takes over; it prints the figures and draws `doc/coldstart_tt.png` (VIN, VP, EN, GB, inductor current
-  and VOUT against time).
+  and VOUT against time) and `doc/coldstart_burst_tt.png` (the same traces over the first burst). It took 38
+  and 53 minutes on one core in the runs here, on a shared machine.
 - `make test` — the tests: pytest on the measurement package, then `signoff run signoff/hoard_ember.toml`, then
   the pending list. `.ci/run` installs what the project uses and runs this.
 
 While designing, `make sim BENCH=ring CORNER=tt` runs one bench at one corner, and `make pulse_gen` runs the
 pulse generator's own bench (no row uses it, so `signoff run` does not).
 
-`.ci/run` took 2745 s (45.8 min) of wall time in that fresh clone on this 8-core machine, with empty HOME.
+`.ci/run` took 3164 s (52.7 min) of wall time in that fresh clone on this 8-core machine, with empty HOME,
+while three other ngspice runs shared the machine. The runs took about 390 core-minutes by their logs:
+coldstart 53, fire 98 (tt 44), race 99 (75 of it in the three 70 C runs that reach their minutes), ring 98
+(69 in the 20 mismatch samples, 24 in the 70 C runs that reach their minutes), clamp 25 (every run at its
+minutes), detect 14. That is well
+over the 150 core-minutes that a 2-core machine can give in 120 minutes, so on such a machine CI would not
+finish in time; it is an open item (`ci_time` in `signoff/pending`).
 
 ## Layout of the repository
 
@@ -107,5 +120,6 @@ pulse generator's own bench (no row uses it, so `signoff run` does not).
   (TEG, inductor, output network).
 - `hoard/` the Python package that measures and plots (post scripts of the benches), tested in `tests/`.
 - `signoff/` the configuration, the locked limits (an equal copy) and the pending list.
-- `docs/` the design review's findings with their tests (`review.md`), the design failures met on the way
-  (`failures.md`), the conventions of cells and benches (`conventions.md`) and plots.
+- `doc/` how the blocks work (`design.md`), the design review's findings with their tests
+  (`design_review.rst`), the design failures met on the way (`failures.md`), the conventions of cells and
+  benches (`conventions.md`) and plots.

@@ -24,6 +24,14 @@ How cells and benches are written in hoard-ember, and the traps of the kit met h
   reach a block through a real source impedance with real edges, and each block is loaded by its next stage.
 - Every bench starts from a transient with the supplies rising (`tran ... uic`, the TEG stepping with a
   10 us edge), never from an operating point: a failed operating point silently becomes a transient one.
+- Give tran a print step of 10 ns or less (`tran 10n 100m 0 4u uic`). The first step is a tenth of it,
+  and a first step that fails Newton ends the run, because ngspice retries from the diverged iterate and
+  the kit's PSP models never recover (doc/failures.md).
+- A deck with the boost adds the time-step pacer of the fire and coldstart benches: an XSPICE oscillator
+  reading the detector's comparator node forces a time point every 50 ns once the detector trips. Such a
+  deck sets `xtrtol=7`, since ngspice otherwise drops trtol to 1 for the whole run.
+- Runs end on a condition or a count (`stop when`, ring cycles, switch pulses), never on a fixed time
+  that fits one corner only.
 - One thread per ngspice run (`set num_threads=1`); only the vectors a bench needs are saved.
 - Figures are printed as `name = number` (.meas, echo) or by the bench's post script (`python3 -m
   hoard.post BENCH`, which reads the deck's wrdata file). A failed .meas keeps its old value: a name is never

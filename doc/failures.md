@@ -136,7 +136,14 @@ Each note: what failed, why, and the fix. Figures are from scratch ngspice runs 
 
 ## Still open
 
+- **The pump cannot hold VP near Vdet at 70 C.** In the fire bench of the CI run of 1f05052, VP preset to 30
+  mV below the detect voltage fell instead of rising: ff_hot 0.707 to 0.331 V in 1.3 ms, sf_hot 0.714 to
+  0.124 V in 5.9 ms (no flag latched), fs_hot 0.676 to 0.633 V in 8.3 ms. The diode-connected ladder's
+  reverse leakage and the loads on VP outgrow its forward charge at 70 C. Not fixed: the charger re-plan
+  (fewer stages, clocks above VIN, transfer devices sized for both ends) is the fix.
+- **The fire bench finds no detect voltage at ss_cold.** Its second detector did not fire on the 50 V/s
+  ramp within 27 ms, so the bench ends without a figure. Not investigated yet.
 - **Bench lengths in milliseconds do not fit every corner.** The ring (12 ms) and race (60 ms) benches hold
   one ring cycle at ss_cold and tens of thousands at 70 C, and the clamp bench (4 ms at 300 mV) millions of
-  steps: in the CI run ss_cold gave no figure and the 70 C and 300 mV runs stopped at their minutes. Fix
-  (not done yet): run lengths counted in ring cycles after the race.
+  steps: in the CI runs ss_cold gave no figure and the 70 C and 300 mV runs stopped at their minutes. The
+  fire bench's third run is now counted in ring cycles; the other three are not yet.
