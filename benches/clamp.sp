@@ -1,11 +1,4 @@
-* clamp: the pump output at the highest input (rows pump_clamp, clamp_stability; design review R9)
-* Circuit: the charger (core, clock drivers, pump, clamp) with the detector on VP, fed by the TEG model; run at
-* the row's vdd (0.3 V). Start: the pump ladder graded toward a 1.25 V output (node k at VIN + k (1.25 - VIN)
-* / 24, VP at 1.1 V) so the run reaches the clamp's equilibrium in a few ms; every other node at 0 V; TEG step
-* with a 10 us edge. Alone beside it, a second clamp instance held at 0.8 V through a 1 kohm bench source
-* gives the clamp's leak at 0.8 V (i_leak_800mv_na), at the same corner.
-* Figures: vp_max_v (highest VP of the run), vp_ripple_mv (VP peak-to-peak over the last 20 main-ring
-* periods; post script), i_leak_800mv_na.
+* clamp: the pump output at the highest input
 .include $ROOT/cells/main_ring.spice
 .include $ROOT/cells/clk_driver.spice
 .include $ROOT/cells/core.spice

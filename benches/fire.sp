@@ -1,10 +1,4 @@
 * fire: the macro fires from just below its detect voltage
-* Run 1 rests the macro (the TEG steps at 1 s) and ramps a second detector xdm from 0.3 V to 0.95 V and
-* back to 0.3 V: this corner's detect and release voltages. Run 2 ramps xdm to the detect voltage less
-* 30 mV and holds it there, so that its inner nodes settle with EN low. Run 3 presets VP there, each pump
-* ladder node k to VIN + k (VP - VIN) / 24 with its capacitor's inner node, and the macro's detector to the
-* state of run 2 (a detector whose nodes start at 0 V with VP at 0.6 V reads as fired); the TEG steps at
-* t = 0 and the run goes on to the 12th switch pulse after the first crossing of VOUT over VP.
 .include $ROOT/cells/main_ring.spice
 .include $ROOT/cells/clk_driver.spice
 .include $ROOT/cells/core.spice
@@ -56,6 +50,8 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
+
+* measure the detect and release voltages on xdm, the macro at rest (its TEG steps at 1 s)
 alterparam vramp=1
 reset
 save v(vdm) v(ddm)
@@ -72,6 +68,8 @@ if vdet_fire_v < 0.3
   quit
 end
 set vrel_value = "$&vrel_fire_v"
+
+* settle xdm at 30 mV below the detect voltage, EN low
 let vpre_new = vdet_fire_v - 0.03
 alterparam vpre = $&vpre_new
 alterparam vtop = $&vpre_new
@@ -96,6 +94,10 @@ let dv = v(enm)[length(time)-1]
 alterparam d_en = $&dv
 let dv = v(xdm.xcx.1)[length(time)-1]
 alterparam d_xcx1 = $&dv
+
+* Step the TEG with VP and the ladder graded there (node k at VIN + k (VP - VIN) / 24, each with its
+* capacitor's inner node) and the macro's detector in xdm's state. A detector whose nodes start at 0 V
+* with VP at 0.6 V reads as fired.
 alterparam vramp = 0
 alterparam tteg = 0
 alterparam run3 = 1

@@ -1,11 +1,4 @@
-* race: the corner race from cold (design review R3, R4)
-* Circuit: the charger (core, clock drivers, pump, clamp) with the detector on VP as its next stage (EN loaded
-* by 60 fF for the pulse generator's enable gates), fed by the TEG model through its series resistance.
-* Start: every node at 0 V (uic), TEG step with a 10 us edge. The run lasts 60 ms: at least 30 ms past the
-* hand-over at tt (the post script checks the margin and reports flags = 0 when it is short).
-* Figures (post script): flags (latched flags, counted only once all three race rings swing < 10 mV; 0 while
-* any runs), winner (0 tt, 1 sf, 2 fs, -1 none or several), t_race_ms (first flag latched), t_handover_ms
-* (the winner ring's last swing), vl_min_v (least VL after the hand-over).
+* race: the corner race from cold
 .include $ROOT/cells/main_ring.spice
 .include $ROOT/cells/clk_driver.spice
 .include $ROOT/cells/core.spice

@@ -1,10 +1,4 @@
-* ring: main-ring swing and frequency with its real load, after the race (row ring_swing; design review R5)
-* Circuit: the charger (core, clock drivers, pump, clamp) with the detector on VP, fed by the TEG model.
-* Start: VP pre-set to 0.4 V and each pump ladder node k to its graded state VIN + k (VP - VIN) / 24 (design
-* review R8; first cut of the loaded state), every other node at 0 V, TEG step with a 10 us edge. The race
-* runs from VL = 0 (VL fills from VP through its OR device) and latches before the window.
-* Figures (post script): vpp_mv, the least peak-to-peak of the 13 ring nodes over the last 2 ms of a 12 ms run;
-* freq_khz, from ring node n0 over the same window; flags_latched (1 when exactly one flag is set by then).
+* ring: main-ring swing and frequency with its real load, after the race
 .include $ROOT/cells/main_ring.spice
 .include $ROOT/cells/clk_driver.spice
 .include $ROOT/cells/core.spice
