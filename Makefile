@@ -30,12 +30,17 @@ test: pytest
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# the main job: the whole macro from cold at typical, 100 mV through 27 ohm, and its plot
+# the main job: the whole macro from cold, 100 mV through 27 ohm at typical unless CORNER or VIN say
+# otherwise (make coldstart CORNER=ss_cold VIN=0.15); the plots are drawn at typical and 100 mV only
+VIN ?= 0.1
+COLD_OUT = build/coldstart_$(CORNER)_$(VIN)
 coldstart: setup
-	@status=0; signoff sim $(CONFIG) coldstart --corner tt --samples 0 || status=$$?; \
-	$(PYTHON) -m hoard.figures coldstart build/signoff/hoard_ember.sim.coldstart/spec/coldstart/tt/coldstart.txt doc/coldstart_tt.png; \
-	$(PYTHON) -m hoard.figures burst build/signoff/hoard_ember.sim.coldstart/spec/coldstart/tt/coldstart.txt doc/coldstart_burst_tt.png; \
-	exit $$status
+	@status=0; signoff sim $(CONFIG) coldstart --corner $(CORNER) --samples 0 --at vdd=$(VIN) \
+	  --out $(COLD_OUT) || status=$$?; \
+	if [ "$(CORNER)" = tt ] && [ "$(VIN)" = 0.1 ]; then \
+	  $(PYTHON) -m hoard.figures coldstart $(COLD_OUT)/spec/coldstart/tt/coldstart.txt doc/coldstart_tt.png; \
+	  $(PYTHON) -m hoard.figures burst $(COLD_OUT)/spec/coldstart/tt/coldstart.txt doc/coldstart_burst_tt.png; \
+	fi; exit $$status
 
 # the pulse generator at four supply levels (no row uses it, so signoff run does not)
 pulse_gen: setup

@@ -12,7 +12,7 @@ vil vin ila 0
 xl ila lx bench_ind
 xout vout 0 bench_out
 * the detector alone: its detect voltage (run 1) and its state at vpre (run 2)
-vrm vrms 0 pwl(0 0 0.2m {0.3*vramp} 13.2m {vtop*vramp} 14m {vtop*vramp} 27m {0.3*vramp})
+vrm vrms 0 pwl(0 0 190m {vtop*vramp} 198m {vtop*vramp} 328m {0.3*vramp})
 rrm vrms vdm 1meg
 xcdm vdm 0 cap_cmim w=115u l=115u
 xdm vdm enm 0 detector
@@ -21,26 +21,32 @@ bdm ddm 0 v=v(enm)-0.5*v(vdm)
 * stop probe: VOUT over VP once EN is up, reads three nodes
 bdto dto 0 v=(v(xdut.en) > 0.3) ? v(vout)-v(xdut.vp) : -1
 
-* Time-step pacer, a simulator aid outside the macro. Once the detector's comparator output rises, a
-* digital oscillator forces a time point every 50 ns, because ngspice retries a failed Newton step from
-* the diverged iterate and the PSP models never recover from a step that jumps a fast edge of the
-* detector or the pulse generator. It reads one node and drives an isolated dummy net.
-bpc pc 0 v=v(xdut.xdet.y)
+* Bench aids outside the macro: tclk follows time (a stop on it sets no breakpoint), n0n is ring node n0
+* over VIN's set level.
+vclk tclk 0 pwl(0 0 100 100)
+bn0 n0n 0 v=v(xdut.xchg.xcore.xring.n0)/{vdd}
+
+* Time-step pacer, a simulator aid outside the macro. While EN is up (the burst) or, with VP above
+* 0.45 V, while the detector's comparator output or a buffer is in the middle of its swing, a digital
+* oscillator forces a time point every 25 ns, because ngspice retries a failed Newton step from the
+* diverged iterate and the PSP models never recover from a step that jumps a fast edge of the detector
+* or the pulse generator (every 50 ns still stopped one cold start at tt in the burst). It reads four
+* nodes and drives an isolated dummy net.
+bpc pc 0 v=((v(xdut.en) > 0.5*v(xdut.vp)) && (v(xdut.vp) > 0.3)) || ((v(xdut.vp) > 0.45) && (((v(xdut.xdet.y) > 0.2*v(xdut.vp)) && (v(xdut.xdet.y) < 0.8*v(xdut.vp))) || ((v(xdut.xdet.z) > 0.2*v(xdut.vp)) && (v(xdut.xdet.z) < 0.8*v(xdut.vp))))) ? 1 : 0
 apace pc pclk pacer
 adac [pclk] [pdum] pacer_dac
 rpdum pdum 0 1meg
-.model pacer d_osc(cntl_array=[0 0.05 0.1 2] freq_array=[1 1 1e7 1e7] duty_cycle=0.5 init_phase=0
+.model pacer d_osc(cntl_array=[0 0.05 0.1 2] freq_array=[1 1 2e7 2e7] duty_cycle=0.5 init_phase=0
 + rise_delay=1n fall_delay=1n)
 .model pacer_dac dac_bridge(out_low=0 out_high=0 out_undef=0 t_rise=1n t_fall=1n)
 .ic v(xdut.vp)={run3*(vpre)} v(xdut.xchg.xpump.xcvp.1)={run3*(vpre)} v(xdut.xpg.enb)={run3*(vpre)}
-.ic v(xdut.xchg.xpump.n1)={run3*(vdd+1*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc1.1)={run3*(vdd+1*(vpre-vdd)/24)} v(xdut.xchg.xpump.n2)={run3*(vdd+2*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc2.1)={run3*(vdd+2*(vpre-vdd)/24)} v(xdut.xchg.xpump.n3)={run3*(vdd+3*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc3.1)={run3*(vdd+3*(vpre-vdd)/24)}
-.ic v(xdut.xchg.xpump.n4)={run3*(vdd+4*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc4.1)={run3*(vdd+4*(vpre-vdd)/24)} v(xdut.xchg.xpump.n5)={run3*(vdd+5*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc5.1)={run3*(vdd+5*(vpre-vdd)/24)} v(xdut.xchg.xpump.n6)={run3*(vdd+6*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc6.1)={run3*(vdd+6*(vpre-vdd)/24)}
-.ic v(xdut.xchg.xpump.n7)={run3*(vdd+7*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc7.1)={run3*(vdd+7*(vpre-vdd)/24)} v(xdut.xchg.xpump.n8)={run3*(vdd+8*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc8.1)={run3*(vdd+8*(vpre-vdd)/24)} v(xdut.xchg.xpump.n9)={run3*(vdd+9*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc9.1)={run3*(vdd+9*(vpre-vdd)/24)}
-.ic v(xdut.xchg.xpump.n10)={run3*(vdd+10*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc10.1)={run3*(vdd+10*(vpre-vdd)/24)} v(xdut.xchg.xpump.n11)={run3*(vdd+11*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc11.1)={run3*(vdd+11*(vpre-vdd)/24)} v(xdut.xchg.xpump.n12)={run3*(vdd+12*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc12.1)={run3*(vdd+12*(vpre-vdd)/24)}
-.ic v(xdut.xchg.xpump.n13)={run3*(vdd+13*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc13.1)={run3*(vdd+13*(vpre-vdd)/24)} v(xdut.xchg.xpump.n14)={run3*(vdd+14*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc14.1)={run3*(vdd+14*(vpre-vdd)/24)} v(xdut.xchg.xpump.n15)={run3*(vdd+15*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc15.1)={run3*(vdd+15*(vpre-vdd)/24)}
-.ic v(xdut.xchg.xpump.n16)={run3*(vdd+16*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc16.1)={run3*(vdd+16*(vpre-vdd)/24)} v(xdut.xchg.xpump.n17)={run3*(vdd+17*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc17.1)={run3*(vdd+17*(vpre-vdd)/24)} v(xdut.xchg.xpump.n18)={run3*(vdd+18*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc18.1)={run3*(vdd+18*(vpre-vdd)/24)}
-.ic v(xdut.xchg.xpump.n19)={run3*(vdd+19*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc19.1)={run3*(vdd+19*(vpre-vdd)/24)} v(xdut.xchg.xpump.n20)={run3*(vdd+20*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc20.1)={run3*(vdd+20*(vpre-vdd)/24)} v(xdut.xchg.xpump.n21)={run3*(vdd+21*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc21.1)={run3*(vdd+21*(vpre-vdd)/24)}
-.ic v(xdut.xchg.xpump.n22)={run3*(vdd+22*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc22.1)={run3*(vdd+22*(vpre-vdd)/24)} v(xdut.xchg.xpump.n23)={run3*(vdd+23*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc23.1)={run3*(vdd+23*(vpre-vdd)/24)} v(xdut.xchg.xpump.n24)={run3*(vdd+24*(vpre-vdd)/24)} v(xdut.xchg.xpump.xc24.1)={run3*(vdd+24*(vpre-vdd)/24)}
+.ic v(xdut.xchg.xpump.n1)={run3*(vdd+1*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc1.1)={run3*(vdd+1*(vpre-vdd)/20)} v(xdut.xchg.xpump.n2)={run3*(vdd+2*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc2.1)={run3*(vdd+2*(vpre-vdd)/20)} v(xdut.xchg.xpump.n3)={run3*(vdd+3*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc3.1)={run3*(vdd+3*(vpre-vdd)/20)}
+.ic v(xdut.xchg.xpump.n4)={run3*(vdd+4*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc4.1)={run3*(vdd+4*(vpre-vdd)/20)} v(xdut.xchg.xpump.n5)={run3*(vdd+5*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc5.1)={run3*(vdd+5*(vpre-vdd)/20)} v(xdut.xchg.xpump.n6)={run3*(vdd+6*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc6.1)={run3*(vdd+6*(vpre-vdd)/20)}
+.ic v(xdut.xchg.xpump.n7)={run3*(vdd+7*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc7.1)={run3*(vdd+7*(vpre-vdd)/20)} v(xdut.xchg.xpump.n8)={run3*(vdd+8*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc8.1)={run3*(vdd+8*(vpre-vdd)/20)} v(xdut.xchg.xpump.n9)={run3*(vdd+9*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc9.1)={run3*(vdd+9*(vpre-vdd)/20)}
+.ic v(xdut.xchg.xpump.n10)={run3*(vdd+10*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc10.1)={run3*(vdd+10*(vpre-vdd)/20)} v(xdut.xchg.xpump.n11)={run3*(vdd+11*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc11.1)={run3*(vdd+11*(vpre-vdd)/20)} v(xdut.xchg.xpump.n12)={run3*(vdd+12*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc12.1)={run3*(vdd+12*(vpre-vdd)/20)}
+.ic v(xdut.xchg.xpump.n13)={run3*(vdd+13*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc13.1)={run3*(vdd+13*(vpre-vdd)/20)} v(xdut.xchg.xpump.n14)={run3*(vdd+14*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc14.1)={run3*(vdd+14*(vpre-vdd)/20)} v(xdut.xchg.xpump.n15)={run3*(vdd+15*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc15.1)={run3*(vdd+15*(vpre-vdd)/20)}
+.ic v(xdut.xchg.xpump.n16)={run3*(vdd+16*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc16.1)={run3*(vdd+16*(vpre-vdd)/20)} v(xdut.xchg.xpump.n17)={run3*(vdd+17*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc17.1)={run3*(vdd+17*(vpre-vdd)/20)} v(xdut.xchg.xpump.n18)={run3*(vdd+18*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc18.1)={run3*(vdd+18*(vpre-vdd)/20)}
+.ic v(xdut.xchg.xpump.n19)={run3*(vdd+19*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc19.1)={run3*(vdd+19*(vpre-vdd)/20)} v(xdut.xchg.xpump.n20)={run3*(vdd+20*(vpre-vdd)/20)} v(xdut.xchg.xpump.xc20.1)={run3*(vdd+20*(vpre-vdd)/20)}
 .ic v(xdut.xdet.x)={run3*(d_x)} v(xdut.xdet.n1)={run3*(d_n1)} v(xdut.xdet.n2)={run3*(d_n2)} v(xdut.xdet.n3)={run3*(d_n3)} v(xdut.xdet.nf)={run3*(d_nf)} v(xdut.xdet.y)={run3*(d_y)} v(xdut.xdet.z)={run3*(d_z)} v(xdut.en)={run3*(d_en)} v(xdut.xdet.xcx.1)={run3*(d_xcx1)}
 .control
 set num_threads=1
@@ -55,11 +61,11 @@ set wr_vecnames
 alterparam vramp=1
 reset
 save v(vdm) v(ddm)
-tran 1n 27m 0 10u uic
+tran 1n 328m 0 100u uic
 let vdet_fire_v = 0
-meas tran tdm when v(ddm)=0 rise=1 td=0.5m
+meas tran tdm when v(ddm)=0 rise=1 td=2m
 meas tran vdet_fire_v find v(vdm) at=tdm
-meas tran trm when v(ddm)=0 fall=1 td=14m
+meas tran trm when v(ddm)=0 fall=1 td=198m
 meas tran vrel_fire_v find v(vdm) at=trm
 
 * end the deck when the ramp gave no detect voltage: runs 2 and 3 would start from a made-up preset
@@ -95,45 +101,142 @@ alterparam d_en = $&dv
 let dv = v(xdm.xcx.1)[length(time)-1]
 alterparam d_xcx1 = $&dv
 
-* Step the TEG with VP and the ladder graded there (node k at VIN + k (VP - VIN) / 24, each with its
+* Step the TEG with VP and the ladder graded there (node k at VIN + k (VP - VIN) / 20, each with its
 * capacitor's inner node) and the macro's detector in xdm's state. A detector whose nodes start at 0 V
 * with VP at 0.6 V reads as fired.
 alterparam vramp = 0
 alterparam tteg = 0
 alterparam run3 = 1
-reset
-save v(vin) v(xdut.vp) v(xdut.en) v(xdut.xpg.gb) i(vil) v(vout) v(dto) v(xdut.sf) v(xdut.fs) v(xdut.xchg.xcore.xrace.qt) v(xdut.xchg.xcore.xrace.vl) v(xdut.xchg.xcore.xring.n0) v(xdut.xpg.vddp)
 
-* count the ring's rising edges over the first 0.5 ms, then run to 330 ring cycles (the row's 300 and
-* a margin) or 40 ms, whichever is first, or to the first crossing of VOUT over VP
-stop when time > 0.5m
-tran 1n 40m 0 4u uic
-let n0 = v(xdut.xchg.xcore.xring.n0)
-let len = length(n0)
-let jumps = (n0[1,len-1] gt 0.05) - (n0[0,len-2] gt 0.05)
-let nrise = mean(jumps gt 0.5) * (len - 1)
-let t_stop = 40e-3
-if nrise >= 2
-  let t_stop = 330 * time[len-1] / nrise
+* period from the 2nd to the 6th rising edge of n0, for the step bound and the run's length
+reset
+save v(n0n)
+stop when v(n0n) < 0.3
+tran 1n 20 0 1u uic
+let edges = 0
+let t_first = 0
+while edges < 6
+  delete all
+  stop when v(n0n) > 0.7
+  resume
+  delete all
+  let edges = edges + 1
+  if edges = 2
+    let t_first = time[length(time)-1]
+  end
+  if edges < 6
+    stop when v(n0n) < 0.3
+    resume
+  end
 end
-if t_stop > 40e-3
-  let t_stop = 40e-3
+let per = (time[length(time)-1] - t_first)/4
+let tmax = per/20
+if tmax > 40e-6
+  let tmax = 40e-6
 end
-delete all
+set per_s = "$&per"
+set tmax_s = "$&tmax"
+
+reset
+save v(vin) v(xdut.vp) v(xdut.en) v(xdut.xpg.gb) i(vil) v(vout) v(dto) v(n0n) v(tclk) v(xdut.sf) v(xdut.fs) v(xdut.xchg.xcore.xrace.qt) v(xdut.xchg.xcore.xrace.vl) v(xdut.xchg.xcore.xring.n0) v(xdut.xpg.vddp)
+
+* Run in steps of 25 ring cycles to the first crossing of VOUT over VP, or to 330 cycles (the row's
+* 300 and a margin).
+let t_next = 25*$per_s
 stop when v(dto) > 0
-stop when time > $&t_stop
-resume
+stop when v(xdut.en) > 0.3
+stop when v(tclk) > $&t_next
+tran 1n 10 0 $tmax_s uic
+let per = $per_s
+let t_prev = 0
+let done = 0
+while done < 1
+  let len = length(time)
+  let t_now = time[len-1]
+  let hi = v(n0n) gt 0.5
+  let up = hi[1,len-1] gt hi[0,len-2]
+  let cycles = mean(up)*(len-1)
+  if t_now <= t_prev
+    echo "fire: the run stopped at $&t_now s short of its count"
+    let done = 1
+  end
+  let t_prev = t_now
+  if v(dto)[len-1] > 0
+    let done = 1
+  end
+  if v(xdut.en)[len-1] > 0.3
+    let done = 1
+  end
+  if cycles ge 330
+    let done = 1
+  end
+  if done < 1
+    if cycles > 3
+      let per = t_now/cycles
+    end
+    let t_next = t_now + 25*per
+    delete all
+    stop when v(dto) > 0
+    stop when v(xdut.en) > 0.3
+    stop when v(tclk) > $&t_next
+    resume
+  end
+end
+echo "fire: main run ended at cycle $&cycles"
 
 * on a crossing, run to the 12th rising edge of the switch gate after it
+* After EN: run pulse by pulse to the first crossing of VOUT over VP, for at most 40 rising edges of
+* the switch gate and 3 ms; after a crossing, to the 12th rising edge of the gate (the take-over is
+* scored on the 10 pulses that follow the crossing).
 let len = length(time)
+let t_guard = time[len-1] + 3m
+let crossed = 0
 if v(dto)[len-1] > 0
+  let crossed = 1
+end
+if v(xdut.en)[len-1] > 0.3
+  let pulses = 0
+  while pulses < 40
+    if crossed > 0
+      let pulses = 40
+    else
+      delete all
+      stop when v(dto) > 0
+      stop when v(tclk) > $&t_guard
+      stop when v(xdut.xpg.gb) > 0.2
+      resume
+      let len = length(time)
+      if v(dto)[len-1] > 0
+        let crossed = 1
+      end
+      if time[len-1] > t_guard - 1n
+        echo "fire: no crossing of VOUT over VP within 3 ms of EN"
+        let pulses = 40
+      end
+      delete all
+      stop when v(dto) > 0
+      stop when v(tclk) > $&t_guard
+      stop when v(xdut.xpg.gb) < 0.1
+      resume
+      let len = length(time)
+      if v(dto)[len-1] > 0
+        let crossed = 1
+      end
+      let pulses = pulses + 1
+    end
+  end
+end
+if crossed > 0
+  let t_guard = time[length(time)-1] + 3m
   let pulses = 0
   while pulses < 12
     delete all
     stop when v(xdut.xpg.gb) < 0.1
+    stop when v(tclk) > $&t_guard
     resume
     delete all
     stop when v(xdut.xpg.gb) > 0.2
+    stop when v(tclk) > $&t_guard
     resume
     let pulses = pulses + 1
   end

@@ -8,12 +8,119 @@ xteg vin 0 teg_src
 xdut vin 0 vp sf fs charger
 xdet vp en 0 detector
 xcen en 0 cap_cmim w=6.3u l=6.3u
+
+* Time-step pacer, a simulator aid outside the macro. While VP is above 0.45 V and the detector's
+* comparator output or one of its buffers is in the middle of its swing (a fifth to four fifths of VP), a
+* digital oscillator forces a time point every 50 ns, because ngspice retries a failed Newton step from
+* the diverged iterate and the PSP models never recover from a step that jumps a fast edge of the
+* detector (VP reaches the detect voltage in this run at tt and ss_cold). It reads four nodes and drives
+* an isolated dummy net.
+bpc pc 0 v=(v(vp) > 0.45) && (((v(xdet.y) > 0.2*v(vp)) && (v(xdet.y) < 0.8*v(vp))) || ((v(xdet.z) > 0.2*v(vp)) && (v(xdet.z) < 0.8*v(vp))) || ((v(en) > 0.2*v(vp)) && (v(en) < 0.8*v(vp)))) ? 1 : 0
+apace pc pclk pacer
+adac [pclk] [pdum] pacer_dac
+rpdum pdum 0 1meg
+.model pacer d_osc(cntl_array=[0 0.05 0.1 2] freq_array=[1 1 1e7 1e7] duty_cycle=0.5 init_phase=0
++ rise_delay=1n fall_delay=1n)
+.model pacer_dac dac_bridge(out_low=0 out_high=0 out_undef=0 t_rise=1n t_fall=1n)
+
+* Bench aids outside the macro: tclk follows time (a stop on it sets no breakpoint), n0n is ring node n0
+* over VIN's set level.
+vclk tclk 0 pwl(0 0 100 100)
+bn0 n0n 0 v=v(xdut.xcore.xring.n0)/{vdd}
 .control
 set num_threads=1
+
+* Keep trtol at 7: ngspice drops it to 1 when XSPICE devices are present.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vp) v(sf) v(fs) v(xdut.xcore.xrace.qt) v(xdut.xcore.xrace.vl) v(xdut.xcore.xrace.rt0) v(xdut.xcore.xrace.rs0) v(xdut.xcore.xrace.rf0) v(xdut.xcore.xrace.fpt) v(xdut.xcore.xrace.fps) v(xdut.xcore.xrace.fpf)
-tran 2u 60m 0 4u uic
+
+* period from the 2nd to the 6th rising edge of n0, for the step bound and the run's length
+save v(n0n)
+stop when v(n0n) < 0.3
+tran 10n 50 0 1u uic
+let edges = 0
+let t_first = 0
+while edges < 6
+  delete all
+  stop when v(n0n) > 0.7
+  resume
+  delete all
+  let edges = edges + 1
+  if edges = 2
+    let t_first = time[length(time)-1]
+  end
+  if edges < 6
+    stop when v(n0n) < 0.3
+    resume
+  end
+end
+let per = (time[length(time)-1] - t_first)/4
+let tmax = per/20
+if tmax > 40e-6
+  let tmax = 40e-6
+end
+set per_s = "$&per"
+set tmax_s = "$&tmax"
+reset
+
+* Run in steps of 25 main-ring cycles. Once no race ring has made a rising edge for a whole step (after
+* the first 50 cycles), run 380 cycles more; stop at 900 cycles in any case (VP reaches the detect
+* voltage near 450 cycles at tt and the race must be over well before).
+save v(vin) v(vp) v(sf) v(fs) v(n0n) v(tclk) v(xdut.xcore.xrace.qt) v(xdut.xcore.xrace.vl) v(xdut.xcore.xrace.rt0) v(xdut.xcore.xrace.rs0) v(xdut.xcore.xrace.rf0) v(xdut.xcore.xrace.fpt) v(xdut.xcore.xrace.fps) v(xdut.xcore.xrace.fpf) v(xdut.xcore.xring.n0)
+let t_next = 25*$per_s
+stop when v(tclk) > $&t_next
+tran 10n 50 0 $tmax_s uic
+let per = $per_s
+let c_end = 900
+let t_prev = 0
+let done = 0
+while done < 1
+  let len = length(time)
+  let t_now = time[len-1]
+  let hi = v(n0n) gt 0.5
+  let up = hi[1,len-1] gt hi[0,len-2]
+  let cycles = mean(up)*(len-1)
+  if t_now <= t_prev
+    echo "race: the run stopped at $&t_now s short of its count"
+    let done = 1
+  end
+
+  * race-ring rising edges in this step
+  let half = 0.5*v(vin)
+  let late = time[1,len-1] gt t_prev
+  let hi = v(xdut.xcore.xrace.rt0) gt half
+  let r_edges = mean(late*(hi[1,len-1] gt hi[0,len-2]))*(len-1)
+  let hi = v(xdut.xcore.xrace.rs0) gt half
+  let r_edges = r_edges + mean(late*(hi[1,len-1] gt hi[0,len-2]))*(len-1)
+  let hi = v(xdut.xcore.xrace.rf0) gt half
+  let r_edges = r_edges + mean(late*(hi[1,len-1] gt hi[0,len-2]))*(len-1)
+  if c_end > 899
+    if cycles > 50
+      if r_edges < 0.5
+        let c_end = cycles + 380
+        echo "race: race rings stopped by cycle $&cycles"
+      end
+    end
+  end
+  let t_prev = t_now
+  if cycles ge c_end
+    let done = 1
+  end
+  if done < 1
+    if cycles > 3
+      let per = t_now/cycles
+    end
+    let t_next = t_now + 25*per
+    if (c_end - cycles) < 25
+      let t_next = t_now + (c_end - cycles + 0.5)*per
+    end
+    delete all
+    stop when v(tclk) > $&t_next
+    resume
+  end
+end
+echo "race: ended at cycle $&cycles"
 let vin = v(vin)
 let vp = v(vp)
 let sf = v(sf)
@@ -26,6 +133,7 @@ let rf0 = v(xdut.xcore.xrace.rf0)
 let fpt = v(xdut.xcore.xrace.fpt)
 let fps = v(xdut.xcore.xrace.fps)
 let fpf = v(xdut.xcore.xrace.fpf)
-wrdata race.txt vin vp sf fs qt vl rt0 rs0 rf0 fpt fps fpf
+let n0 = v(xdut.xcore.xring.n0)
+wrdata race.txt vin vp sf fs qt vl rt0 rs0 rf0 fpt fps fpf n0
 .endc
 .end

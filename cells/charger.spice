@@ -23,13 +23,9 @@ xdrv17 P CK17 VIN VSS SF FS clk_driver
 xdrv18 PB CK18 VIN VSS SF FS clk_driver
 xdrv19 P CK19 VIN VSS SF FS clk_driver
 xdrv20 PB CK20 VIN VSS SF FS clk_driver
-xdrv21 P CK21 VIN VSS SF FS clk_driver
-xdrv22 PB CK22 VIN VSS SF FS clk_driver
-xdrv23 P CK23 VIN VSS SF FS clk_driver
-xdrv24 PB CK24 VIN VSS SF FS clk_driver
 
 * pump and clamp on VP
-xpump VIN VP VSS CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CK16 CK17 CK18 CK19 CK20 CK21 CK22 CK23 CK24 pump
+xpump VIN VP VSS CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CK16 CK17 CK18 CK19 CK20 pump
 xclamp VP VSS clamp
 
 * wire load estimates until drawn, taps 20 fF, VP 50 fF, stage clocks 20 fF
@@ -56,8 +52,4 @@ cwck17 CK17 VSS 20f
 cwck18 CK18 VSS 20f
 cwck19 CK19 VSS 20f
 cwck20 CK20 VSS 20f
-cwck21 CK21 VSS 20f
-cwck22 CK22 VSS 20f
-cwck23 CK23 VSS 20f
-cwck24 CK24 VSS 20f
 .ends charger

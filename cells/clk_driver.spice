@@ -1,10 +1,10 @@
 * Pump-stage clock driver
 .subckt clk_driver A CK VDD VSS SF FS
 * Size the driver for the charge a stage passes, not for a full swing of its flying capacitor. What it
-* swings is the top plate's own parasitic, about 0.5 pF of transfer devices.
-* k=16, taper 4, loads the tap with 0.7 pF
-x1 A m VDD VSS SF FS pti_inv k=16 ks=2
-* k=64, 54 nA at 100 mV tt, twice the pump current (about 8 nA near Vdet) in a small part of the half period
-* k=16 gave 40 us rising edges, the transfer charge slowing the edge
-x2 m CK VDD VSS SF FS pti_inv k=64 ks=8
+* swings is the top plate's own parasitic and the transferred charge.
+* k=32, taper 4, loads the tap with 1.4 pF (ten drivers a tap)
+x1 A m VDD VSS SF FS pti_inv k=32 ks=4
+* k=128, 108 nA at 100 mV tt
+* k=64 left the clock at 80 mV of a 93 mV tap with the 20-stage NMOS ladder, and VP rose 30% slower
+x2 m CK VDD VSS SF FS pti_inv k=128 ks=16
 .ends clk_driver

@@ -125,8 +125,11 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
        about 119 ms at ss_cold.
      - high
      - The VP load I_L(VP) measured at each corner is drawn from VP in the model and counted in n_VP.
-     - The model bench, once built, against the cold start on transistors at tt and ss_cold.
-     - Not built yet. The rule stands in the model's pending row.
+     - The model bench, once built, against the cold start on transistors at tt and ss_cold; the pump
+       bench's load ramp gives I_L(VP) at each corner, and doc/budget.md counts it in n_VP.
+     - Sim of the re-planned charger: I_L at tt 0.44 nA at 0.45 V to 0.74 nA at 0.70 V (0.56 nA at
+       0.60 V), at ss_cold 0.058 nA at 0.60 V, against a pump current of 2.3 nA (tt) at 0.5 V. The model
+       is not built; its pending row keeps the rule.
    * - R12
      - The fire bench can pass on a false EN, with no race and no pumping.
      - high
@@ -162,14 +165,16 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - Bench pulse_gen q_pulse_pc; the first burst in fire and coldstart.
      - CI run of 1f05052, cold start at tt: the seven pulses that took VOUT past VP pulled VP down from
        0.650 V to 0.449 V, 18 mV above the release voltage (0.432 V). The charge a pulse is still the first
-       cut's 2.5 to 3.6 pC, and the burst at ss_cold was not run. Open.
+       cut's 2.5 to 3.6 pC, so Cvp (now 100 pF, from 150 pF) is not yet set by the rule; open (pending
+       row pulse_gen_charge).
    * - R16
      - Input current at tt is about 2.5 uA once Cvp carries the burst.
      - high
      - One charge budget from the TEG step to EN, split by branch.
-     - Bench coldstart iin_mean_ua with its split.
-     - Met on this cut at tt: 0.469 uA (CI run of 1f05052). The budget against start-up at ss_cold is the
-       charger re-plan's.
+     - Bench coldstart iin_mean_ua and the charge from the step to EN of each branch (pump, clock
+       drivers, main ring, race, boost path), from an ammeter in each branch's VIN feed.
+     - First cut: 0.469 uA (CI run of 1f05052). Re-planned charger: see the README's results and
+       doc/budget.md.
    * - R17
      - The race cannot finish in 12 ms at ss_cold.
      - high
@@ -197,10 +202,13 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - high
      - Every run's length counted in ring cycles or switch pulses.
      - The minutes of each bench at every corner, below.
-     - Fire's third run counts the ring's rising edges over its first 0.5 ms and runs to 330 ring cycles:
-       1.3 ms at ff_hot, 5.9 ms at sf_hot and 8.3 ms at fs_hot in the CI run of 1f05052, while at tt the
-       crossing came first. The ring, race and clamp benches still run for fixed times and reach their
-       minutes at 70 C and 300 mV (pending row ci_time).
+     - Every bench now measures the main ring's period over its first cycles and runs in steps of tens of
+       ring cycles, counted from the saved ring node: ring to a latched flag and 40 cycles more (cap
+       300), race to 380 cycles past the last race-ring edge (cap 900), clamp until VP settles (cap 100),
+       fire to 330 cycles or EN, coldstart to EN (cap 4000); after EN, fire and coldstart count switch
+       pulses. Sims of the re-planned charger: ring at tt 12.3 kHz, 88 cycles in 2.1 min; ss_cold 0.46
+       kHz, 113 cycles; ff_hot 264 kHz, 89 cycles; clamp at tt and 300 mV 1.30 MHz, 102 cycles in 12
+       min. Whole-CI minutes are in the README (pending row ci_time).
 
 Minutes of each bench
 ---------------------

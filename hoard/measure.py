@@ -201,6 +201,22 @@ def cycle_count(t, y, t0, t1, level=None, min_vpp=None):
     return int(len(tc) - 1)
 
 
+def last_cycles(t, y, n, level):
+    """The span (t0, t1) of the last n whole cycles of y: from the rising crossing of level n
+    crossings before the last one, to the last one. Windows counted this way hold the same
+    number of ring cycles at every corner, whatever the ring's speed. MeasureError with fewer
+    than n + 1 rising crossings or n < 1.
+    """
+    n = int(n)
+    if n < 1:
+        raise MeasureError("last_cycles: n must be at least 1, not %d" % n)
+    tc = crossings(t, y, level, "rising")
+    if len(tc) < n + 1:
+        raise MeasureError("last_cycles: %d rising crossing(s) of %g, need %d for %d cycles"
+                           % (len(tc), level, n + 1, n))
+    return float(tc[-1 - n]), float(tc[-1])
+
+
 # ---- averages -------------------------------------------------------------------------------------
 
 def integral(t, y, t0, t1):

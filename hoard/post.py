@@ -17,16 +17,27 @@ import sys
 
 import numpy as np
 
-from .measure import (MeasureError, crossings, first_crossing, frequency, least_swing, mean,
-                      peak_to_peak, switch_pulses)
+from .measure import (MeasureError, crossings, first_crossing, frequency, integral, last_cycles,
+                      least_swing, mean, peak_to_peak, switch_pulses, window)
 from .wave import WaveError, read_wrdata
 
 RACE_RINGS = ("rt0", "rs0", "rf0")  # tt, sf, fs race rings, one node each
 STOPPED_MV = 10.0          # a race ring is stopped when it swings less than this (mV)
-STOP_WINDOW = 1e-3         # over the last 1 ms of the record (s)
-HANDOVER_MARGIN = 30e-3    # the race bench must run this long past the hand-over (s)
-RING_WINDOW = 2e-3         # the ring bench judges its last 2 ms (s)
+STOP_CYCLES = 12           # over the last 12 main-ring cycles of the record
+HANDOVER_CYCLES = 375      # the race bench must run this many main-ring cycles past the hand-over
+RING_CYCLES = 12           # the ring bench judges its last 12 cycles
+CLAMP_CYCLES = 20          # the clamp's ripple over the last 20 ring periods
+CLAMP_SETTLED_CYCLES = 25  # and its level over the last 25
 RING_NODES = 13
+
+# Windows are counted in main-ring cycles (rising crossings of half the supply on node n0), so that
+# each corner is judged over the same number of cycles whether its ring runs at 0.5 or 250 kHz.
+# 375 cycles are 30 ms of the first cut's 12.5 kHz ring at tt.
+
+
+def _ring_window(w, n):
+    """(t0, t1): the last n whole cycles of main-ring node n0, at half the final supply."""
+    return last_cycles(w.t, w["n0"], n, 0.5 * float(w["vin"][-1]))
 
 
 class Figures(dict):
@@ -78,8 +89,8 @@ def race_figures(w, out=None):
     """Figures of the race bench (design review R3, R4).
 
     flags: number of latched flags at the end of the record, counted only when every race ring
-    swings less than 10 mV over the last 1 ms (else 0) and the record runs at least 30 ms past the
-    hand-over (else 0). winner: 0 tt, 1 sf, 2 fs, -1 for none or several. t_race_ms: first time a
+    swings less than 10 mV over the last 12 main-ring cycles (else 0) and the record runs at least
+    375 main-ring cycles past the hand-over (else 0). winner: 0 tt, 1 sf, 2 fs, -1 for none or several. t_race_ms: first time a
     flag passes half of VL while VL is above 0.05 V. t_handover_ms: last crossing of half the supply by the winner's race
     ring (the last ring to stop when there is no single winner). vl_min_v: least VL from the
     hand-over to the end.
@@ -88,7 +99,8 @@ def race_figures(w, out=None):
     t_end = float(t[-1])
     vin = w["vin"]
     half_supply = 0.5 * float(vin[-1])
-    swings = [1e3 * peak_to_peak(t, w[r], t_end - STOP_WINDOW, t_end)
+    t_stop0, _ = _ring_window(w, STOP_CYCLES)
+    swings = [1e3 * peak_to_peak(t, w[r], t_stop0, t_end)
               for r in RACE_RINGS]
     stopped = all(s < STOPPED_MV for s in swings)
     set_now = _flags_set_at(w, t_end)
@@ -108,9 +120,11 @@ def race_figures(w, out=None):
         lasts.append(float(c[-1]))
     t_handover = max(lasts)
     margin = t_end - t_handover
+    rises = crossings(t, w["n0"], half_supply, "rising")
+    margin_cycles = int(np.count_nonzero(rises > t_handover))
     after = t >= t_handover
     vl_min = float(np.min(vl[after]))
-    counted = n_set if (stopped and margin >= HANDOVER_MARGIN) else 0
+    counted = n_set if (stopped and margin_cycles >= HANDOVER_CYCLES) else 0
     out = {} if out is None else out
     out.update({
         "flags": counted,
@@ -119,6 +133,7 @@ def race_figures(w, out=None):
         "t_race_ms": 1e3 * t_race,
         "t_handover_ms": 1e3 * t_handover,
         "race_margin_ms": 1e3 * margin,
+        "race_margin_cycles": margin_cycles,
         "vl_min_v": vl_min,
         "race_ring_swing_end_mv": max(swings),
     })
@@ -127,14 +142,13 @@ def race_figures(w, out=None):
 
 def ring_figures(w, out=None):
     """Figures of the ring bench: vpp_mv, the least peak-to-peak of the 13 main-ring nodes over the
-    last 2 ms; freq_khz from node n0 over the same window; flags_latched, 1 when exactly one flag is
-    set at the window's start (the race is over before the window)."""
+    last 12 cycles of node n0; freq_khz over the same cycles; flags_latched, 1 when exactly one flag
+    is set at the window's start (the race is over before the window)."""
     t = w.t
-    t1 = float(t[-1])
-    t0 = t1 - RING_WINDOW
     nodes = {"n%d" % k: w["n%d" % k] for k in range(RING_NODES)}
+    t0, t1 = _ring_window(w, RING_CYCLES)
     worst, vpp = least_swing(t, nodes, t0, t1)
-    f = frequency(t, nodes["n0"], t0, t1, min_vpp=0.01)
+    f = RING_CYCLES / (t1 - t0)
     latched = 1 if sum(_flags_set_at(w, t0)) == 1 else 0
     out = {} if out is None else out
     out.update({"vpp_mv": 1e3 * vpp, "freq_khz": 1e-3 * f, "flags_latched": latched,
@@ -143,17 +157,19 @@ def ring_figures(w, out=None):
 
 
 def clamp_figures(w, out=None):
-    """Figures of the clamp bench: vp_max_v, the highest VP of the run; vp_ripple_mv, VP's
-    peak-to-peak over the last 20 main-ring periods (the period measured on ring node n0 over the
-    last 2 ms)."""
+    """Figures of the clamp bench, which starts VP above the clamp's level and runs until VP settles:
+    vp_max_v, the highest VP over the last 25 main-ring periods (the settled level, not the preset);
+    vp_ripple_mv, VP's peak-to-peak over the last 20 periods (rising crossings of half the supply on
+    ring node n0), and the ring's frequency over them."""
     t = w.t
-    t1 = float(t[-1])
     vp = w["vp"]
-    f = frequency(t, w["n0"], t1 - RING_WINDOW, t1, min_vpp=0.01)
-    t0 = t1 - 20.0 / f
+    t0, t1 = _ring_window(w, CLAMP_CYCLES)
+    f = CLAMP_CYCLES / (t1 - t0)
+    s0, s1 = _ring_window(w, CLAMP_SETTLED_CYCLES)
+    _, vp_settled = window(t, vp, s0, float(t[-1]))
     out = {} if out is None else out
-    out.update({"vp_max_v": float(np.max(vp)), "vp_ripple_mv": 1e3 * peak_to_peak(t, vp, t0, t1),
-                "ring_freq_khz": 1e-3 * f})
+    out.update({"vp_max_v": float(np.max(vp_settled)),
+                "vp_ripple_mv": 1e3 * peak_to_peak(t, vp, t0, t1), "ring_freq_khz": 1e-3 * f})
     return out
 
 
@@ -368,8 +384,10 @@ def coldstart_figures(w, out=None, gate_level=0.2):
     t_takeover_ms, pulses_after_takeover and il_pk_ma as in the fire bench, but without its check
     of a false EN; iin_mean_ua, the mean TEG current from the step (t = 0) to EN rising, and its
     split by branch: into the macro's VIN pin (iin_macro_ua) and into the boost path, inductor and
-    Schottky to the output (iin_boost_ua). The currents come first, so a take-over that cannot be
-    scored does not hide them."""
+    Schottky to the output (iin_boost_ua); the charge drawn over the same span by each branch, in
+    nC: q_pump_nc, q_drivers_nc (clock drivers), q_ring_nc (main ring with its taps), q_race_nc
+    (corner race) and q_boost_nc, with q_total_nc their sum. The currents come first, so a take-over
+    that cannot be scored does not hide them."""
     t = w.t
     out = Figures() if out is None else out
     t_en, pulses = _burst(w, gate_level)
@@ -386,6 +404,11 @@ def coldstart_figures(w, out=None, gate_level=0.2):
     out["iin_macro_ua"] = 1e6 * mean(t, i_macro, t0, t_en)
     out["iin_boost_ua"] = 1e6 * mean(t, i_boost, t0, t_en)
     out["iin_mean_ua"] = out["iin_macro_ua"] + out["iin_boost_ua"]
+    for name, vec in (("q_pump_nc", "ipump"), ("q_drivers_nc", "idrv"), ("q_ring_nc", "iring"),
+                      ("q_race_nc", "irace"), ("q_boost_nc", "il")):
+        out[name] = 1e9 * integral(t, w[vec], t0, t_en)
+    out["q_total_nc"] = sum(out[n] for n in ("q_pump_nc", "q_drivers_nc", "q_ring_nc",
+                                             "q_race_nc", "q_boost_nc"))
 
     try:
         _first_burst(w, out, pulses, t_en, gate_level)

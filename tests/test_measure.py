@@ -5,7 +5,7 @@ import pytest
 
 from hoard.measure import (
     MeasureError, Pulse, crossings, cycle_count, first_crossing, first_switch_pulse, frequency,
-    integral, least_swing, mean, mean_by_branch, peak_to_peak, switch_pulses,
+    integral, last_cycles, least_swing, mean, mean_by_branch, peak_to_peak, switch_pulses,
     switching_frequency, window,
 )
 
@@ -228,6 +228,30 @@ def test_cycle_count_square_12k5():
 def test_cycle_count_window_ends(t0, t1, cycles):
     t, y = integer_square()
     assert cycle_count(t, y, t0, t1, level=0.5) == cycles
+
+
+@pytest.mark.parametrize("n, t0", [(1, 22.5), (2, 12.5), (3, 2.5)])
+def test_last_cycles_integer_square(n, t0):
+    # rising edges at 2.5, 12.5, 22.5, 32.5 (record to 40): the window ends at the last one
+    t, y = integer_square()
+    assert last_cycles(t, y, n, 0.5) == (pytest.approx(t0), pytest.approx(32.5))
+
+
+def test_last_cycles_square_12k5_unequal_times():
+    t, y = square_12k5()                         # rising at 10.5 .. 970.5 us, falling at 31.5 ..
+    t0, t1 = last_cycles(t, y, 12, 0.5)
+    assert t1 == pytest.approx(970.5 * US, abs=0.01 * US)
+    assert t0 == pytest.approx(10.5 * US, abs=0.01 * US)   # a falling edge would give 31.5 us
+
+
+def test_last_cycles_errors():
+    t, y = integer_square()
+    with pytest.raises(MeasureError, match="need 5"):
+        last_cycles(t, y, 4, 0.5)                # four rising edges hold only three cycles
+    with pytest.raises(MeasureError, match="at least 1"):
+        last_cycles(t, y, 0, 0.5)
+    with pytest.raises(MeasureError, match="need 2"):
+        last_cycles(t, np.zeros_like(t), 1, 0.5)
 
 
 def test_cycle_count_no_edge_raises():

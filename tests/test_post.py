@@ -64,13 +64,16 @@ def flag(t, vl, t_latch, level=1.0):
 # VIN = 100 mV; race rings are 5 kHz (200 us) sines of 90 mV peak-to-peak around VIN/2. A ring stops on
 # a crest (t = k * 200 us + 50 us, 95 mV) by falling linearly to 0 V in 20 us: its last crossing of
 # VIN/2 is at t_stop + 20 us * 45/95. VL rises to 0.35 V by 2 ms, dips to 0.30 V at 10 ms (before any
-# hand-over here) and to 0.33 V at 40 ms (after it), and ends at 0.36 V: vl_min_v is 0.33 V.
+# hand-over here) and to 0.33 V at 40 ms (after it), and ends at 0.36 V: vl_min_v is 0.33 V. The main
+# ring n0 runs at 12.5 kHz (80 us, rising crossings of VIN/2 at k * 80 us), so 375 cycles are 30 ms and
+# the last 12 cycles are the last 0.96 ms.
 
 VIN = 0.1
 RACE_F = 5e3
 RACE_AMP = 0.045
 RACE_EDGE = 20 * US
 RACE_STEP = 2 * US
+MAIN_F = 12.5e3
 
 
 def race_ring(t, t_stop, residual=0.0):
@@ -109,6 +112,7 @@ def race_record(latch, stops, t_end=60 * MS, residual=None, levels=None, glitch=
         vec[name] = flag(t, vl, latch.get(name), levels.get(name, 1.0))
     vec["qt"] = flag(t, vl, latch.get("qt"), levels.get("qt", 1.0))
     vec["vl"] = vl
+    vec["n0"] = VIN / 2 + 0.045 * np.sin(2 * np.pi * MAIN_F * t)
     late = (t >= t_end - 3 * MS) & (t <= t_end - 2 * MS)
     for ring in ("rt0", "rs0", "rf0"):
         y = race_ring(t, stops[ring], residual.get(ring, 0.0))
@@ -126,6 +130,7 @@ def test_race_tt_wins():
     assert out["t_race_ms"] == pytest.approx(5.010, abs=1e-4)
     assert out["t_handover_ms"] == pytest.approx(t_last(20.05 * MS) / MS, abs=1e-4)
     assert out["race_margin_ms"] == pytest.approx(60 - t_last(20.05 * MS) / MS, abs=1e-4)
+    assert out["race_margin_cycles"] == 499      # n0 rises at 20.08 .. 60.00 ms
     assert out["vl_min_v"] == pytest.approx(0.33, abs=1e-6)
     assert out["race_ring_swing_end_mv"] == pytest.approx(8.0, abs=1e-3)   # rs0's wiggle, in mV
 
@@ -204,18 +209,31 @@ def test_race_stopped_threshold_10mv(ring, amp, flags):
 
 
 @pytest.mark.parametrize("t_end, flags", [(49 * MS, 0), (51 * MS, 1)])
-def test_race_margin_30ms(t_end, flags):
-    # hand-over at 20.06 ms: 28.9 ms of record after it, then 30.9 ms
+def test_race_margin_375_cycles(t_end, flags):
+    # hand-over at 20.06 ms: 362 main-ring cycles of record after it, then 387
     w = race_record({"qt": 5 * MS}, {"rt0": 20.05 * MS, "rs0": 5.05 * MS, "rf0": 5.05 * MS},
                     t_end=t_end)
     out = race_figures(w)
     assert out["flags"] == flags
     assert out["flags_set_end"] == 1 and out["winner"] == 0
     assert out["race_margin_ms"] == pytest.approx((t_end - t_last(20.05 * MS)) / MS, abs=1e-4)
+    assert out["race_margin_cycles"] == (362 if flags == 0 else 387)
 
 
-def test_race_judges_only_the_last_ms():
-    # a 20 mV wiggle on a stopped ring from 3 to 2 ms before the end does not count
+def test_race_margin_counts_main_ring_cycles_not_ms():
+    # the same record with the main ring 4 times slower: 51 ms hold only 97 cycles past the hand-over
+    w = race_record({"qt": 5 * MS}, {"rt0": 20.05 * MS, "rs0": 5.05 * MS, "rf0": 5.05 * MS},
+                    t_end=51 * MS)
+    cols = {n: w[n] for n in w.names[1:]}
+    cols["n0"] = VIN / 2 + 0.045 * np.sin(2 * np.pi * MAIN_F / 4 * w.t)
+    out = race_figures(make_waves(w.t, cols))
+    assert out["flags"] == 0
+    assert out["race_margin_cycles"] == 97
+
+
+def test_race_judges_only_the_last_12_cycles():
+    # a 20 mV wiggle on a stopped ring from 3 to 2 ms before the end (the last 12 cycles are 0.96 ms)
+    # does not count
     w = race_record({"qt": 5 * MS}, {"rt0": 20.05 * MS, "rs0": 5.05 * MS, "rf0": 5.05 * MS},
                     glitch={"rs0": 0.010})
     out = race_figures(w)
@@ -258,30 +276,32 @@ def test_race_missing_vector_raises():
 
 
 # ---- ring -----------------------------------------------------------------------------------------
-# 4 ms record, 0.5 us steps; window = last 2 ms. Before 1.8 ms node n0 runs at 10 kHz and node n5
-# swings only 60 mV, both outside the window; inside it every node runs at 12.5 kHz with its own swing.
+# 4 ms record, 0.5 us steps; window = the last 12 cycles of n0 (3.00 to 3.96 ms). Before 1.8 ms node n0
+# runs at 10 kHz and node n5 swings only 60 mV, both outside the window; inside it every node runs at
+# 12.5 kHz with its own swing. scale stretches every time by that factor (a slower ring).
 
 RING_STEP = 0.5 * US
 RING_END = 4 * MS
 RING_SWITCH = 1.8 * MS
 
 
-def ring_record(vpp_mv, latch=None, dead=(), levels=None):
-    t = grid(RING_END, RING_STEP)
-    vl = 0.35 * ramp(t, 0, 0.5 * MS)
+def ring_record(vpp_mv, latch=None, dead=(), levels=None, scale=1.0):
+    t = grid(RING_END * scale, RING_STEP * scale)
+    vl = 0.35 * ramp(t, 0, 0.5 * MS * scale)
     latch = latch or {}
     levels = levels or {}
     vec = {"vin": VIN, "vp": 0.4}
     for name in ("sf", "fs", "qt"):
-        vec[name] = flag(t, vl, latch.get(name), levels.get(name, 1.0))
+        t_latch = latch.get(name)
+        vec[name] = flag(t, vl, None if t_latch is None else t_latch * scale, levels.get(name, 1.0))
     vec["vl"] = vl
-    late = t >= RING_SWITCH
+    late = t >= RING_SWITCH * scale
     for k in range(13):
         early_vpp = 60.0 if k == 5 else vpp_mv[k]
         amp = 0.5e-3 * np.where(late, vpp_mv[k], early_vpp)
         shift = -2 * np.pi * 6 * k / 13
-        y = sine_segments(t, [(0.0, 10e3 if k == 0 else 12.5e3), (RING_SWITCH, 12.5e3)], 1.0, 0.0,
-                          shift)
+        y = sine_segments(t, [(0.0, (10e3 if k == 0 else 12.5e3) / scale),
+                              (RING_SWITCH * scale, 12.5e3 / scale)], 1.0, 0.0, shift)
         vec["n%d" % k] = VIN / 2 + amp * y
         if k in dead:
             vec["n%d" % k] = np.full_like(t, 0.02)
@@ -307,7 +327,8 @@ def test_ring_least_swing_and_frequency(vpp, worst):
     ({"fs": 1.5 * MS}, 1),
     ({}, 0),
     ({"qt": 1 * MS, "sf": 1.5 * MS}, 0),        # two flags
-    ({"fs": 2.5 * MS}, 0),                      # set only inside the window (it starts at 2 ms)
+    ({"fs": 3.5 * MS}, 0),                      # set only inside the window (it starts at 3 ms)
+    ({"fs": 2.8 * MS}, 1),                      # set just before it
 ])
 def test_ring_flags_latched(latch, latched):
     out = ring_figures(ring_record(LEAST_FIRST, latch=latch))
@@ -322,6 +343,16 @@ def test_ring_flag_is_set_above_half_vl(level, latched):
     assert out["flags_latched"] == latched
 
 
+@pytest.mark.parametrize("scale", [0.1, 10.0])
+def test_ring_window_counts_cycles(scale):
+    # the same ring 10 times faster or slower: the same swing and least node, the frequency scaled
+    out = ring_figures(ring_record(LEAST_LAST, latch={"qt": 1 * MS}, scale=scale))
+    assert out["vpp_mv"] == pytest.approx(85.0, rel=1e-3)
+    assert out["vpp_worst_node"] == 12
+    assert out["freq_khz"] == pytest.approx(12.5 / scale, rel=0.005)
+    assert out["flags_latched"] == 1
+
+
 def test_ring_one_dead_node_reports_zero():
     out = ring_figures(ring_record(LEAST_FIRST, latch={"qt": 1 * MS}, dead=(7,)))
     assert out["vpp_mv"] == pytest.approx(0.0, abs=1e-9)
@@ -334,31 +365,48 @@ def test_ring_dead_ring_raises():
 
 
 # ---- clamp ----------------------------------------------------------------------------------------
-# VP: 1.1 V at the start, 1.25 V at 1 ms (the maximum), 1.2 V from 1.5 ms with a 50 kHz ripple whose
-# amplitude is 40 mV just before the last 20 ring periods, 15 mV early inside them (outside the last
-# 10 periods), 5 mV elsewhere: ripple = 30 mV; a 2 ms window would give 80 mV, a 10-period one 10 mV.
+# VP: preset 1.35 V at the start, falling to 1.2 V by 0.5 ms, with a 50 kHz ripple whose amplitude is
+# 40 mV just before the last 20 ring periods, 15 mV early inside them (outside the last 10 periods),
+# 5 mV elsewhere: ripple = 30 mV; a 2 ms window would give 80 mV, a 10-period one 10 mV. A 2 us bump of
+# +60 mV sits 20.5 periods before the last rising edge of n0, inside the last 25 periods where the
+# settled level is read: vp_max_v is 1.26 V within the 5 mV ripple there, not the 1.35 V preset.
 
 CLAMP_END = 4 * MS
 
 
 def clamp_record(f_ring, step=0.2 * US):
     t = grid(CLAMP_END, step)
-    t_win = CLAMP_END - 20 / f_ring
-    base = np.interp(t, [0, 1 * MS, 1.5 * MS, CLAMP_END], [1.1, 1.25, 1.2, 1.2])
+    t_last = CLAMP_END - 0.25 / f_ring           # last rising edge of n0 (below)
+    t_win = t_last - 20 / f_ring
+    base = np.interp(t, [0, 0.5 * MS, CLAMP_END], [1.35, 1.2, 1.2])
+    t_bump = t_last - 20.5 / f_ring
+    base = base + 0.06 * np.clip(1 - np.abs(t - t_bump) / (1 * US), 0, None)
     amp = np.where(t >= 1.6 * MS, 0.005, 0.0)
     amp = np.where((t >= t_win - 0.4 * MS) & (t <= t_win - 0.05 * MS), 0.040, amp)
     amp = np.where((t >= t_win + 0.05 * MS) & (t <= t_win + 0.25 * MS), 0.015, amp)
     vp = base + amp * np.sin(2 * np.pi * 50e3 * t)
-    n0 = 0.15 + 0.14 * np.sin(2 * np.pi * f_ring * t)
+    # n0 rises through 0.15 V a quarter period before each multiple of the period, so the last 20
+    # periods end 0.25 / f_ring before the record's end (inside the 0.05 ms margins above)
+    n0 = 0.15 + 0.14 * np.cos(2 * np.pi * f_ring * t)
     return make_waves(t, {"vin": 0.3, "vp": vp, "n0": n0})
 
 
 @pytest.mark.parametrize("f_ring", [12.5e3, 25e3])
 def test_clamp_max_and_ripple_over_20_periods(f_ring):
     out = clamp_figures(clamp_record(f_ring))
-    assert out["vp_max_v"] == pytest.approx(1.25, abs=1e-9)
+    assert out["vp_max_v"] == pytest.approx(1.26, abs=0.006)
     assert out["vp_ripple_mv"] == pytest.approx(30.0, abs=0.01)
     assert out["ring_freq_khz"] == pytest.approx(1e-3 * f_ring, rel=0.005)
+
+
+def test_clamp_level_ignores_the_preset_and_the_approach():
+    # without the bump the settled window's highest point is 1.2 V plus the 40 mV ripple at its start;
+    # the 1.35 V preset is outside it
+    w = clamp_record(12.5e3)
+    vp = np.where(np.abs(w.t - (CLAMP_END - 0.25 / 12.5e3 - 20.5 / 12.5e3)) < 2 * US,
+                  np.interp(w.t, [0, 0.5 * MS, CLAMP_END], [1.35, 1.2, 1.2]), w["vp"])
+    out = clamp_figures(make_waves(w.t, {"vin": 0.3, "vp": vp, "n0": w["n0"]}))
+    assert out["vp_max_v"] == pytest.approx(1.24, abs=1e-3)
 
 
 def test_clamp_dead_ring_raises():
@@ -740,6 +788,8 @@ CS_END = 20 * MS
 CS_TEN = 12.005 * MS
 IMACRO_MEAN = (0.2 * 6 + 0.4 * 6.005) / 12.005 * UA
 IL_MEAN = (0.3 * 6 + 0.7 * 6.005) / 12.005 * UA
+# the macro pin's current split over its branches in unequal shares, so a swapped branch shows
+BRANCH_SHARES = {"ipump": 0.5, "idrv": 0.3, "iring": 0.15, "irace": 0.05}
 
 
 def coldstart_record(pulses=None, en_edges=((12 * MS, +1),), t_cross=15 * MS, t_select=15.5 * MS,
@@ -757,6 +807,8 @@ def coldstart_record(pulses=None, en_edges=((12 * MS, +1),), t_cross=15 * MS, t_
                       0.64 * np.clip((t - 12.1 * MS) / (t_cross - 12.1 * MS), 0, None))
     vec = {"vin": VIN, "vp": vp, "en": en_level(t, vp, en_edges), "gb": gb, "il": il,
            "imacro": imacro, "vout": vout, "vddp": selector(t, vp, vout, t_select), "vrel": VREL}
+    for name, share in BRANCH_SHARES.items():
+        vec[name] = share * imacro
     return make_waves(t, {k: v for k, v in vec.items() if k not in drop})
 
 
@@ -769,6 +821,12 @@ def test_coldstart_known_answers():
     assert out["iin_macro_ua"] == pytest.approx(IMACRO_MEAN / UA, rel=0.01)
     assert out["iin_boost_ua"] == pytest.approx(IL_MEAN / UA, rel=0.01)
     assert out["iin_mean_ua"] == pytest.approx((IMACRO_MEAN + IL_MEAN) / UA, rel=0.01)
+    q_macro = IMACRO_MEAN * CS_TEN / 1e-9
+    for name, vec in (("q_pump_nc", "ipump"), ("q_drivers_nc", "idrv"), ("q_ring_nc", "iring"),
+                      ("q_race_nc", "irace")):
+        assert out[name] == pytest.approx(BRANCH_SHARES[vec] * q_macro, rel=0.01)
+    assert out["q_boost_nc"] == pytest.approx(IL_MEAN * CS_TEN / 1e-9, rel=0.01)
+    assert out["q_total_nc"] == pytest.approx((IMACRO_MEAN + IL_MEAN) * CS_TEN / 1e-9, rel=0.01)
     assert out["t_fire_ms"] == pytest.approx((12.2 * MS + GATE_CROSS) / MS, abs=1e-5)
     assert out["takeover"] == 1
     assert out["t_takeover_ms"] == pytest.approx(15.0, abs=1e-4)
@@ -833,6 +891,12 @@ def test_coldstart_missing_new_vector_raises(name):
     assert out["iin_mean_ua"] == pytest.approx((IMACRO_MEAN + IL_MEAN) / UA, rel=0.01)
 
 
+@pytest.mark.parametrize("name", ["ipump", "idrv", "iring", "irace"])
+def test_coldstart_missing_branch_raises(name):
+    with pytest.raises(MissingWaveError, match=name):
+        coldstart_figures(coldstart_record(drop=(name,)))
+
+
 def test_coldstart_garbled_vrel_keeps_the_currents():
     w = coldstart_record()
     vec = {n: w[n] for n in w.names[1:]}
@@ -872,7 +936,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     figures, other = printed(captured.out)
     assert other == [] and captured.err == ""
     assert set(figures) == {"vp_max_v", "vp_ripple_mv", "ring_freq_khz"}
-    assert figures["vp_max_v"] == pytest.approx(1.25, abs=1e-5)
+    assert figures["vp_max_v"] == pytest.approx(1.26, abs=0.012)   # the 2 us bump on a 1 us grid
     assert figures["vp_ripple_mv"] == pytest.approx(30.0, abs=0.01)
     assert figures["ring_freq_khz"] == pytest.approx(12.345, rel=1e-4)    # printed to 6 digits
     direct = clamp_figures(read_wrdata(tmp_path / "clamp.txt"))

@@ -5,7 +5,7 @@ thermoelectric generator (TEG) at 100 mV behind 27 ohm it wakes the chip's boost
 with no native device. Its technique is the process-tolerant inverter: at power-up three race rings decide
 whether the die is typical or skewed (sf or fs); the winner's latched flag switches auxiliary pull-down or
 pull-up networks into every cell of the main ring and its clock drivers, and then all three race rings stop.
-The main ring clocks a 24-stage Dickson pump; a subthreshold level detector enables a plain ring pulse
+The main ring clocks a 20-stage Dickson pump; a subthreshold level detector enables a plain ring pulse
 generator that drives the boost switch, which takes its own supply from the boost output once that passes
 the pump's.
 
@@ -28,9 +28,9 @@ next steps; every open item is listed in `signoff/pending`, which `make test` pr
                  |        SF, FS on VL ----------------------------+   VL = OR(flag pumps, VP), reservoir
                  +-> main_ring: 13-stage ring of pti_inv <---------- SF, FS
                  |        P, PB (buffered taps)
-                 +-> clk_driver x 24 (one per pump stage) <-------- SF, FS
-                 |        CK1..CK24
-                 +-> pump: 24-stage Dickson -> VP (reservoir) -> clamp
+                 +-> clk_driver x 20 (one per pump stage) <-------- SF, FS
+                 |        CK1..CK20
+                 +-> pump: 20-stage Dickson -> VP (reservoir) -> clamp
                  |        VP -> detector -> EN
                  |        VP, VOUT, EN -> pulse_gen: header + max-selector -> VDDP -> RC-timed ring
                  |                                   -> GB -> boost NMOS (LX to VSS)
@@ -41,10 +41,10 @@ next steps; every open item is listed in `signoff/pending`, which `make test` pr
 |---|---|---|
 | pti_inv | cells/pti_inv.spice | process-tolerant inverter: M1/M2 with SF- and FS-switched aux pull-down and pull-up |
 | main_ring | cells/main_ring.spice | 13-stage ring of pti_inv with two buffered taps P, PB |
-| corner_detect | cells/corner_detect.spice | three race rings, flag pumps, set-only latch on VL, stop switches |
+| corner_detect | cells/corner_detect.spice | three race rings, flag pumps, set-only latches on VL, stop switches (each written once as a subcircuit) |
 | core | cells/core.spice | main_ring + corner_detect (the block to be drawn) |
-| clk_driver | cells/clk_driver.spice | two-stage tapered pti_inv driver, one per pump stage |
-| pump | cells/pump.spice | 24-stage Dickson of 10 pF with PMOS transfer devices, 150 pF reservoir |
+| clk_driver | cells/clk_driver.spice | two-stage tapered pti_inv driver (k=32, 128), one per pump stage |
+| pump | cells/pump.spice | 20-stage Dickson of 10 pF with 20u/2u NMOS transfer devices, 100 pF reservoir |
 | clamp | cells/clamp.spice | shunt clamp on VP |
 | charger | cells/charger.spice | core + drivers + pump + clamp |
 | detector | cells/detector.spice | subthreshold level detector with hysteresis and buffers |
@@ -97,13 +97,16 @@ On a fresh machine with the tools above, from the repository's root:
 
 - `make coldstart` — the main job: the whole macro from cold at typical, 100 mV behind 27 ohm, until the boost
   output takes over; it prints the figures and draws `doc/coldstart_tt.png` (VIN, VP, EN, GB, inductor current
-  and VOUT against time) and `doc/coldstart_burst_tt.png` (the same traces over the first burst). It took 38
-  and 53 minutes on one core in the runs here, on a shared machine.
+  and VOUT against time) and `doc/coldstart_burst_tt.png` (the same traces over the first burst). The same
+  target runs other corners and inputs outside CI, for example `make coldstart CORNER=ss_cold VIN=0.15`
+  (build folder `build/coldstart_CORNER_VIN`); it prints the time to the first switch pulse.
 - `make test` — the tests: pytest on the measurement package, then `signoff run signoff/hoard_ember.toml`, then
   the pending list. `.ci/run` installs what the project uses and runs this.
 
-While designing, `make sim BENCH=ring CORNER=tt` runs one bench at one corner, and `make pulse_gen` runs the
-pulse generator's own bench (no row uses it, so `signoff run` does not).
+While designing, `make sim BENCH=ring CORNER=tt` runs one bench at one corner; `make pulse_gen` and
+`make sim BENCH=pump` run the pulse generator's and the pump's own benches (no row uses them, so `signoff
+run` does not). The pump bench gives the pump's output current at two loads, its Thevenin source and the
+load on VP; doc/budget.md uses it.
 
 `.ci/run` took 3164 s (52.7 min) of wall time in that fresh clone on this 8-core machine, with empty HOME,
 while three other ngspice runs shared the machine. The runs took about 390 core-minutes by their logs:

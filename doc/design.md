@@ -2,7 +2,7 @@
 
 hoard-ember wakes the boost converter of a thermoelectric harvester on IHP SG13G2 from a thermoelectric
 generator (TEG) of 70 to 300 mV behind 5 to 27 ohm. It needs no trim and no native device. A ring of
-process-tolerant inverters, supplied by the TEG, clocks a 24-stage Dickson pump whose output VP charges a
+process-tolerant inverters, supplied by the TEG, clocks a 20-stage Dickson pump whose output VP charges a
 reservoir. Beside the main ring, three race rings decide at power-up whether the die is typical or skewed
 toward sf or fs. The winner's latched flag switches an auxiliary pull-down or pull-up into every cell of the
 main ring and its clock drivers, and then all three race rings stop. When VP reaches the detect voltage Vdet,
@@ -117,7 +117,7 @@ main_ring is an odd ring of 13 pti_inv cells of k=1 with two buffered taps. P is
 166 degrees apart, which is the nearest to antiphase that a 13-stage ring offers. Each tap has the same
 four-stage buffer (k = 1, 4, 16 and 64, a taper of 4), so both ring nodes carry the same extra load. The first
 buffer stage is k=1 because it must only double a ring node's load. A k=3 first stage made its ring stage much
-slower than the others and skewed the taps. The last stage (k=64) drives the twelve clock drivers of its
+slower than the others and skewed the taps. The last stage (k=64) drives the ten clock drivers of its
 phase.
 
 | Port | Direction | Carries |
@@ -128,9 +128,11 @@ phase.
 | P | out | buffered tap at n0, clocks the odd pump stages |
 | PB | out | buffered tap at n12, clocks the even pump stages |
 
-The ring runs at 12.2 kHz in the ring bench (tt, CI run, schematic). Thirteen stages keep the clock drivers'
-edges a small part of the half period. A 9-stage ring gave clocks so rounded and skewed that the pump ran far
-below its ideal rate. If you shorten the ring, check the drivers' edges against the new half period.
+The ring runs at 12.3 kHz in the ring bench (tt, signoff sim of the re-planned charger, schematic). Thirteen
+stages keep the clock drivers' edges a small part of the half period. A 9-stage ring gave clocks so rounded
+and skewed that the pump ran far below its ideal rate, and a 7-stage ring, though 1.8 times faster, swung its
+taps 86 mV against 93 mV and charged VP more slowly. If you shorten the ring, check the drivers' edges and the
+tap swing against the new half period.
 
 ## Corner race
 
@@ -144,6 +146,21 @@ and the stop switches that end the race.
 | VP | in | pump output, for the hand-over and V_hold |
 | SF | out | sf flag on VL |
 | FS | out | fs flag on VL |
+
+Each repeated part is written once as a subcircuit in cells/corner_detect.spice, and corner_detect
+instantiates three of each. The subcircuits stay in that file because signoff lists corner_detect as a leaf
+cell, and their names must not be used by any other file under cells/.
+
+| Subcircuit | What differs between the three copies | tt | sf | fs |
+|---|---|---|---|---|
+| race_ring | NMOS width wn, PMOS width wp, PMOS fingers ngp | 0.3u, 7u, 2 | 1.8u, 7u, 2 | 0.3u, 21u, 6 |
+| flag_pump | stage that feeds the flag output (tap) | 8 | 7 | 7 |
+| flag_latch | the other two flags' QB nets on the lockouts (lock1, lock2) | qbs, qbf | qbt, qbf | qbt, qbs |
+| ring_stop | the ring's flag (flag), then the other two (other1, other2) | QT, SF, FS | SF, QT, FS | FS, QT, SF |
+
+The benches probe QT, VL, one node of each race ring (rt0, rs0, rf0) and the flag-pump outputs (fpt, fps,
+fpf). These nets are kept at the top level of corner_detect, so they keep their names when you change a
+subcircuit.
 
 Each race ring has seven plain inverters with the same lengths as the main-ring cell, so its balance follows
 the main ring's. The tt ring is balanced at tt, the sf ring has six times the NMOS width and the fs ring three
@@ -186,8 +203,8 @@ the 0.45 V aimed at.
 
 ## Clock drivers
 
-clk_driver is a two-stage tapered pti_inv driver, one per pump stage. The first stage is k=16 and the second
-k=64, a taper of 4, with ks at k/8.
+clk_driver is a two-stage tapered pti_inv driver, one per pump stage. The first stage is k=32 and the second
+k=128, a taper of 4, with ks at k/8.
 
 | Port | Direction | Carries |
 |---|---|---|
@@ -197,37 +214,37 @@ k=64, a taper of 4, with ks at k/8.
 | VSS | ground | ground |
 | SF, FS | in | corner flags |
 
-The driver is sized for the charge a stage passes, not for a full swing of its flying capacitor. Near Vdet the
-pump delivers a few nA, and what the driver actually swings is the top plate's parasitic (the transfer
-devices). A transfer device conducts for about half a period, so the driver must source about twice the pump's
-output current and do so in a small part of the half period. A smaller last stage gave rising edges of tens of
-microseconds, because the transfer charge itself slowed the edge.
+The driver is sized for the charge a stage passes and for the top plate's parasitic, not for a full swing of
+its flying capacitor. The NMOS transfer devices conduct a little in both phases, so part of the flying
+capacitor's charge moves every cycle, and k=64 left the clock at 80 mV of a 93 mV tap, with VP rising 30%
+more slowly. Ten drivers hang on each tap, the same tap load as the first cut's twelve of k=16.
 
 ## Dickson pump and reservoir
 
-pump is a 24-stage Dickson ladder of 10 pF MIM capacitors from the TEG side to VP, with the reservoir Cvp of
-150 pF on VP.
+pump is a 20-stage Dickson ladder of 10 pF MIM capacitors from the TEG side to VP, with the reservoir Cvp of
+100 pF on VP.
 
 | Port | Direction | Carries |
 |---|---|---|
 | VDD | in | TEG side |
 | VP | out | pump output and reservoir |
 | VSS | ground | ground |
-| CK1 to CK24 | in | stage clocks, odd stages on the P phase, even stages on PB |
+| CK1 to CK20 | in | stage clocks, odd stages on the P phase, even stages on PB |
+
+Each transfer device is an NMOS of 20 um by 2 um, diode-connected from the node below (gate and drain on
+the upstream node, bulk on VSS), so a reverse-biased device sits at Vgs = 0. A 2 um NMOS sits near the
+reverse short-channel peak of this kit, which gives it the lowest threshold of the lv devices; at ss 0 C it
+passes about twice the current of the first cut's 400u/0.13u PMOS, and at the upper stages its body effect
+costs less than that gain. Wider devices leak back more in the off phase: 200 um stalled VP at 0.16 V at
+tt, and 50 um gave less than 20 um at ss_cold.
 
 A diode-connected stage gains the clock swing coupled onto its node less the drop at which its forward charge
-balances the reverse leakage at Vgs = 0. With 18 stages VP stalled just under Vdet at tt. From the stage gain,
-24 stages should put the open-circuit voltage near 0.95 V (an estimate, not measured). In the CI run
-(schematic) VP reached 0.642 V at 67 ms and was still rising.
+balances the reverse leakage. That stage gain, about 36 mV of a 93 mV clock at tt, sets the stage count:
+16 stages stalled VP at 0.64 V at tt, under the detect voltage, while 20 reach 0.74 V after 60 ms and still
+rise. The stage gain is also what limits the start-up at ss_cold (see the budget note, doc/budget.md).
 
-The transfer devices are PMOS, each in a separate n-well tied to its downstream node, with the gate on that
-node too, so a reverse-biased device sits at Vgs = 0. An NMOS in the p-substrate would lose threshold to body
-effect at the upper stages. Each transfer device is 400 um by 0.13 um in 80 fingers of 5 um, because the
-shortest PMOS is the strongest at small |Vgs| and the transfer of a stage's charge must end within a half
-period at a drop of a few tens of mV. Its gate and junctions take a small part of the stage coupling.
-
-Cvp holds the first burst of the pulse generator between Vdet and release. A 200 pF reservoir charged more
-slowly. If you preset VP in a bench, you must also preset Cvp's inner node (xcvp.1), because cap_cmim is a
+Cvp holds the first burst of the pulse generator between Vdet and release (Cvp (Vdet - release) >= 2 n_p
+q_p). If you preset VP in a bench, you must also preset Cvp's inner node (xcvp.1), because cap_cmim is a
 subcircuit with a small resistance before its plate and a preset of the outer node alone leaves the capacitor
 empty. The same holds for the flying capacitors of a preset ladder.
 

@@ -27,7 +27,9 @@ Each note: what failed, why, and the fix. Figures are from scratch ngspice runs 
   a step jumps a fast edge and Newton diverges, every smaller step fails too and the element named is
   arbitrary. Fix: every bench gives tran a small print step (10 ns or less), because the first step is a
   tenth of it; the benches with the boost add a time-step pacer (an XSPICE oscillator reading the
-  detector's comparator node) that forces a time point every 50 ns once the detector trips. Scratch runs
+  detector's comparator node) that forces a time point every 25 ns once the detector trips (every 50 ns
+  ran the first cut's bursts through but stopped the re-planned macro's cold start at tt in its
+  take-over tail, at the Schottky, signoff sim). Scratch runs
   of the burst (VP preset to 0.7 V, 150 us, 12 pulses, trtol 7): reltol 1e-3 with no pacer stopped at
   3.8 us, at the first edge of the switch gate; reltol 1e-4 with no pacer stopped at 196 us; reltol 1e-3
   with a time point forced every 250 ns stopped at 4.3 us, and with one every 50 ns or 25 ns it ran
@@ -134,16 +136,65 @@ Each note: what failed, why, and the fix. Figures are from scratch ngspice runs 
   scaling, and later stopped transients. Fix: an ordinary diode (n = 1) into vclamp - 0.6 V, with
   temperature scaling off.
 
+## Charger re-plan (start-up at ss_cold)
+
+The first cut's charger (13-stage ring, 24 drivers of k=16/64, 24 stages of 10 pF with 400u/0.13u
+diode-connected PMOS, Cvp 150 pF) gives VP 0.097 V after 120 ms at ss_cold from cold (scratch run of
+the charger with the race and the detector, 0.45 kHz ring), about 1.7 s to the detect voltage by its
+charging curve. The row asks for 100 ms. Three attempts were made; each is a scratch netlist of the
+charger with its race, run from every node at 0 V at tt and ss_cold.
+
+- **Attempt 1: seven-stage ring, 12 stages of 20 pF with NMOS 100u/2u.** A long-L NMOS sits at the
+  reverse short-channel peak, the lowest threshold of the lv devices, and with ideal 90 mV clocks it gave
+  twice the ss_cold current of the 400u PMOS at a tenth of the width. In the charger it did not: with the
+  first-cut drivers (k=16/64) the clocks swung 54 to 77 mV instead of 93 mV, because a transfer device
+  that conducts in both phases holds the top plate and the driver then swings the whole 20 pF. VP reached
+  0.133 V at 6 ms (tt) and 0.116 V at 120 ms (ss_cold); with drivers of k=32/128, 0.199 V and 0.153 V.
+  Bound by the stage gain: each stage kept about 20 mV of its clock.
+- **Attempt 2: 16 stages of 15 pF with NMOS 10u to 200u / 2u.** Narrower devices leak back less in the
+  off phase: 20u gave 0.236 V and 50u 0.200 V at 150 ms (ss_cold), 200u only 0.123 V, and at tt 200u
+  stalled VP at 0.16 V. At tt the 50u ladder stalled at 0.637 V after 60 ms (Voc about 0.67 V), under the
+  detector's 0.650 V: the macro would never fire at tt. Bound by the stage gain (about 36 mV at tt),
+  which left too little open-circuit voltage for 16 stages.
+- **Attempt 3 (kept): the first cut's 13-stage ring, 20 stages of 10 pF with NMOS 20u/2u, drivers
+  k=32/128.** The 13-stage ring's taps swing 93 mV against 86 mV for seven stages, which the pump values
+  more than the seven-stage ring's speed (VP 0.463 V against 0.427 V at 18 ms, tt, same pump). VP
+  reaches 0.60 V at 30.0 ms and 0.643 V at 36 ms at tt (first cut: 58.5 ms to 0.60 V) and 0.211 V at
+  150 ms at ss_cold (first cut 0.097 V at 120 ms). Input charge at tt 24.5 nC in 60 ms (0.41 uA).
+- **A gate-boosted ladder was studied and not built.** With ideal clocks, a Dickson ladder whose NMOS
+  transfer gates are driven by a separate 0.25 V clock through 0.25 pF (DC-restored to the node below by
+  a small diode) reached 0.566 V in 82 cycles at ss_cold (8 stages of 30 pF), where the same ladder with
+  90 mV gate clocks reached 0.34 V in 100 cycles. The gate clock needs a rail above VIN: a capacitive
+  doubler made of VIN-level switches gave 0.11 V of swing instead of 0.18 V (scratch, tt), because its own
+  switches have the same on/off ratio as the ladder's.
+
+The term that binds is the stage gain g at VIN-level clocks. A transfer device gated from the ladder (a
+diode, or a gate on a neighbouring node) has an on/off ratio of exp((a - g) / n Vt), with a the clock
+swing (at most VIN, about 90 mV): a stage gain near 35 to 40 mV leaves a ratio of 4 to 6, and the
+reverse charge eats the rest. With g = 36 mV, N = 20 and C = 10 pF the Dickson time constant is
+N (Cvp / C + N / 3) = 333 cycles for Cvp = 100 pF, and reaching 0.566 V takes about 1.3 time constants:
+about 430 cycles, a second at the 0.44 kHz ring of ss_cold, against 85 ms. The ss_cold cold start on
+transistors is a make target; its result and the budget are in the budget note.
+
+## Bench lengths
+
+- **A capacitor counter of ring edges undercounted.** A bench B-source that integrated the clipped
+  derivative of a ring node into 1e-18 F counted 14.8 edges in 5 ms at tt where the ring made 62 (gear
+  integration of a one-step current pulse). Fix: the benches count rising edges of the saved ring node in
+  the control language and stop on a bench node that follows time (a stop on time sets a breakpoint).
+- **A step bound of a twentieth of the ring period stopped the ss_cold runs.** The race and ring benches
+  at ss_cold ('timestep too small' at VIN at 2.7 ms, and an aborted ring run) ran with a 110 us bound; a
+  fiftieth (44 us) and a hundredth both ran 30 ms through. Fix: every bench bounds the step at a
+  twentieth of the period measured over its first cycles (4 us at tt, as before) and at 40 us.
+- **The detector did not fire on the fire bench's 50 V/s ramp at ss_cold**, and on a ramp that first
+  jumped to 0.3 V in 2 ms (150 V/s) it fired at 0.30 V there (coldstart runs at ss_cold, signoff sim).
+  Fix: the detect and release voltages of the fire and coldstart benches come from a 5 V/s ramp from
+  0 V (0.95 V at 190 ms, back to 0.3 V at 328 ms).
+
 ## Still open
 
 - **The pump cannot hold VP near Vdet at 70 C.** In the fire bench of the CI run of 1f05052, VP preset to 30
   mV below the detect voltage fell instead of rising: ff_hot 0.707 to 0.331 V in 1.3 ms, sf_hot 0.714 to
   0.124 V in 5.9 ms (no flag latched), fs_hot 0.676 to 0.633 V in 8.3 ms. The diode-connected ladder's
-  reverse leakage and the loads on VP outgrow its forward charge at 70 C. Not fixed: the charger re-plan
-  (fewer stages, clocks above VIN, transfer devices sized for both ends) is the fix.
-- **The fire bench finds no detect voltage at ss_cold.** Its second detector did not fire on the 50 V/s
-  ramp within 27 ms, so the bench ends without a figure. Not investigated yet.
-- **Bench lengths in milliseconds do not fit every corner.** The ring (12 ms) and race (60 ms) benches hold
-  one ring cycle at ss_cold and tens of thousands at 70 C, and the clamp bench (4 ms at 300 mV) millions of
-  steps: in the CI runs ss_cold gave no figure and the 70 C and 300 mV runs stopped at their minutes. The
-  fire bench's third run is now counted in ring cycles; the other three are not yet.
+  reverse leakage and the loads on VP outgrow its forward charge at 70 C (first cut).
+- **The start-up at ss_cold** is bound by the stage gain (above); the row stays open.
