@@ -27,12 +27,11 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
        capacitor; t_on near 2L/R; a switch pulse counts only at 0.5 mA.
      - Benches coldstart (tt) and fire (every corner) run to the 12th switch pulse after VOUT passes
        VP; rows function_typical and takeover_corners.
-     - CI run of 1f05052, coldstart at tt: EN rose at 69.89 ms and the first switch pulse followed at
-       69.894 ms. Seven pulses (least inductor peak 1.88 mA) took VOUT past VP at 69.98 ms, and the 11
-       pulses that followed ran with EN high, VDDP above VP, and VOUT above the release voltage (0.432 V)
-       and rising to 0.91 V, so take-over holds (row function_typical met, 69.98 ms). Fire at tt took over
-       at 21.74 ms. At ff_hot, sf_hot, fs_hot and ss_cold the fire bench does not fire (pending row
-       fire_300_cycles).
+     - CI run of 361421d (re-planned charger), coldstart at tt: EN rose at 40.84 ms and the first
+       switch pulse followed at 40.85 ms. Seven pulses (least inductor peak 1.80 mA) took VOUT past VP at
+       40.93 ms, and the 11 pulses that followed ran with EN high, VDDP above VP, and VOUT above the release
+       voltage (0.444 V) and rising to 0.90 V, so take-over holds (row function_typical met, 40.93 ms). The
+       fire bench gives no figure at any corner in that run (pending row fire_300_cycles).
    * - R2
      - The plain ring's on-time moves about 5x with corner and VDDP.
      - high
@@ -47,13 +46,13 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - high
      - Set-only bistable on VL, reset only at power-on, held by its own feedback; the winner stops once
        VP passes V_hold.
-     - Bench race from cold, past the hand-over by the ring cycles of 30 ms at tt, flags counted only
-       once all three race rings have stopped.
-     - CI run of 1f05052, tt: the tt flag alone latched at 9.36 ms, the winner ring stopped at 17.16 ms,
-       and the run went on 42.8 ms past it with every race ring under 10 mV (flags = 1). VL's least value
-       after the hand-over was 0.184 V, under the 0.35 V that the flags need (pending row
-       vl_min_after_handover). No flag latched at ss_cold within the 60 ms run, and the 70 C runs reached
-       their 25 minutes (pending row race_start).
+     - Bench race from cold, 380 main-ring cycles past the last race-ring edge (the post script asks
+       for 375, 30 ms of the first cut's ring at tt), flags counted only once all three race rings have
+       stopped.
+     - CI run of 361421d: at tt the tt flag alone latched at 5.37 ms, the winner stopped at 9.33 ms and
+       the run went on 414 cycles past it (flags = 1); at ff_hot the tt flag latched at 0.40 ms, hand-over
+       0.69 ms, 408 cycles (flags = 1). At sf_hot no flag latched within 900 cycles; at ss_cold the run reached its 45 minutes, and at fs_hot it never left its period pre-run (pending row race_start). VL's least value after the hand-over was 0.180 V at tt
+       and ff_hot, under the 0.35 V that the flags need (pending row vl_min_after_handover).
    * - R4
      - The race was only simulated with its latch already powered.
      - high
@@ -163,10 +162,10 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - Cvp set first by the burst, with the pulse generator's charge a pulse near its switch's gate
        charge (the charger re-plan).
      - Bench pulse_gen q_pulse_pc; the first burst in fire and coldstart.
-     - CI run of 1f05052, cold start at tt: the seven pulses that took VOUT past VP pulled VP down from
-       0.650 V to 0.449 V, 18 mV above the release voltage (0.432 V). The charge a pulse is still the first
-       cut's 2.5 to 3.6 pC, so Cvp (now 100 pF, from 150 pF) is not yet set by the rule; open (pending
-       row pulse_gen_charge).
+     - CI run of 361421d, cold start at tt: the seven pulses that took VOUT past VP pulled VP down from
+       0.643 V to 0.445 V, 0.9 mV above the release voltage (0.444 V), about 3 pC a pulse from the 100 pF
+       reservoir. The charge a pulse is still the first cut's, so Cvp is not yet set by the rule and the
+       margin at tt is gone; open (pending row pulse_gen_charge).
    * - R16
      - Input current at tt is about 2.5 uA once Cvp carries the burst.
      - high
@@ -180,8 +179,9 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - high
      - The race runs beside the pump and must latch before VP reaches Vdet - 50 mV.
      - Bench race at every corner; race time against VP's rise.
-     - CI run of 1f05052 at tt: the race latched at 9.4 ms, while VP passed 0.30 V at 17.7 ms and reached
-       Vdet - 50 mV (0.60 V) at 58.5 ms in the cold start. The other corners are open (R3).
+     - Sim of the re-planned charger at tt (race bench): the flag latched at 5.37 ms with VP at 0.21 V
+       and the race rings had stopped at 9.33 ms with VP at 0.30 V, while VP reached Vdet - 50 mV (0.587 V)
+       at 28.6 ms. The other corners are in R3's row.
    * - R18
      - At 150 mV the pump outruns the detector at ss_cold.
      - medium
@@ -213,8 +213,9 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
 Minutes of each bench
 ---------------------
 
-The wall time of each run in the CI run of 1f05052, from its deck's writing to its last file, with three
-other ngspice runs sharing the 8 cores. A run that reached its minutes is marked so.
+The wall time of each run in the CI run of 361421d (re-planned charger), from its deck's writing to its
+last file, with up to four other ngspice runs sharing the 8 cores for its first 50 minutes. A run that reached its minutes
+is marked so.
 
 .. list-table::
    :header-rows: 1
@@ -224,34 +225,32 @@ other ngspice runs sharing the 8 cores. A run that reached its minutes is marked
      - Runs
      - Time of each run
    * - coldstart
-     - 75
+     - 90
      - 1 (tt)
-     - 52.6 min
+     - 38.8 min
    * - fire
+     - 60
+     - 5
+     - tt 25.9 min, ss_cold 57.5, fs_hot 36.3, ff_hot 26.8, sf_hot 25.4; no figure at any corner (pending
+       row fire_300_cycles)
+   * - race
      - 45
      - 5
-     - tt 44.4 min, sf_hot 27.4, fs_hot 15.1, ff_hot 10.5, ss_cold 1.1 (no detect voltage)
-   * - race
-     - 25
-     - 5
-     - tt 17.8 min, ss_cold 6.5; ff_hot, sf_hot and fs_hot reached their minutes
+     - tt 14.2 min, ff_hot 13.2, sf_hot 27.4 (no flag); ss_cold and fs_hot reached their minutes
    * - ring
-     - 8
+     - 20
      - 25 (5 corners, 20 samples)
-     - tt 3.1 min, ss_cold 1.3, samples 69 min in all (at most 4.0); ff_hot, sf_hot and fs_hot reached their
-       minutes
+     - tt 2.9 min, ss_cold 6.2, ff_hot 2.8, fs_hot 4.3, sf_hot 18.8 (no flag latched, 300 cycles); the 20
+       samples 2.2 to 3.1 min each
    * - detect
      - 3
-     - 36 (5 corners at 0, 27 and 70 C, 20 samples)
-     - 14 min in all, at most 0.5 min
+     - 35 (5 corners at 0, 27 and 70 C, 20 samples)
+     - at most 0.5 min each
    * - clamp
-     - 5
+     - 20
      - 5 (at 0.3 V)
-     - all five reached their minutes
-   * - pulse_gen
-     - 10
-     - not run by signoff (no row uses it)
-     - about 2.6 min at tt with ``make pulse_gen`` (signoff sim on 67bad41)
-
-The fire and coldstart minutes were raised to 60 and 90 after this run, because fire at tt came within a
-minute of its limit on the shared machine.
+     - tt 7.9 min, ss_cold 9.7, sf_hot and fs_hot under 15; ff_hot reached its minutes
+   * - pump, pulse_gen
+     - 60, 10
+     - not run by signoff (no row uses them)
+     - pump about 22 min at tt and 26 at ss_cold (signoff sim, two loads of 400 cycles each)

@@ -9,16 +9,16 @@ The main ring clocks a 20-stage Dickson pump; a subthreshold level detector enab
 generator that drives the boost switch, which takes its own supply from the boost output once that passes
 the pump's.
 
-Status: first cut, every block on transistors (schematic). In the CI run described under Results (commit
-1f05052), the whole macro starts from cold at the typical corner (the race bench latches the tt flag at 9.4 ms),
-VP reaches the detector's 0.650 V and EN rises at 69.89 ms, the first switch pulse follows 5 us later, and
-VOUT passes VP at 69.98 ms after 7 pulses and keeps rising for the 11 pulses that follow, with the pulse
-generator fed from VOUT (rows function_typical and input_current met). From 30 mV below its detect voltage
-the macro fires within 265 ring cycles at tt, but at the three 70 C corners the pump cannot hold VP there,
-and at ss_cold the bench has no detect voltage. The corners, the drawn core and the Verilog-A model are the
-next steps; every open item is listed in `signoff/pending`, which `make test` prints.
+Status: the charger has been re-planned for start-up at the slow corner: a 20-stage Dickson ladder of
+long-channel NMOS transfer devices, clock drivers of k=32/128 and a 100 pF reservoir, with every bench's
+length counted in ring cycles or switch pulses. The start-up at ss_cold still misses its row by a wide
+margin: VP had reached 0.56 V of a 0.57 to 0.61 V detect voltage after 296 ring cycles there, 0.64 s at the
+0.46 kHz ring, against 100 ms. doc/budget.md gives the budget and the term that binds, and doc/failures.md
+the three attempts. At tt the macro starts from cold, fires at 40.8 ms and hands the pulse generator to
+VOUT at 40.9 ms. The results below are from the CI run of commit 361421d; every open item is listed in
+`signoff/pending`, which `make test` prints. The drawn core and the Verilog-A model are the next steps.
 
-![First burst of the cold start at tt (CI run of 1f05052, schematic)](doc/coldstart_burst_tt.png)
+![First burst of the cold start at tt (CI run of 361421d, schematic)](doc/coldstart_burst_tt.png)
 
 ## Block diagram
 
@@ -54,28 +54,27 @@ next steps; every open item is listed in `signoff/pending`, which `make test` pr
 ## Results
 
 The table that `signoff run` left (build/signoff/hoard_ember/spec/table.md) after the whole of `.ci/run` in a
-fresh clone of commit 1f05052 (2026-12-21, this machine, 8 cores, empty HOME). Every figure is from the
+fresh clone of commit 361421d (2026-12-21, this machine, 8 cores, empty HOME). Every figure is from the
 schematic (transistors, kit PSP models, estimated wire loads); nothing is drawn and the model is not built.
-Verdict: SIGNOFF OPEN, every miss on the pending list. In the "not measured" rows the fire bench does not
-fire at 70 C or at ss_cold, the ring and race benches give no figure at ss_cold and run past their minutes
-at 70 C, the clamp bench runs past its minutes at 300 mV, and the model is not built (see `signoff/pending`).
-The fire bench met both of its rows at tt in that run (265 ring cycles to the first switch pulse, take-over
-at 21.74 ms); a row shows a figure only when every corner gives one.
+Verdict: SIGNOFF OPEN (exit 0), every miss on the pending list. A row shows a figure only when every corner gives one;
+the per-corner figures and the reasons for the rows "not measured" are in `signoff/pending`: the fire bench
+fires from its own preset at every corner, the ring and clamp benches run past their minutes at sf_hot and at
+70 C and 300 mV, and the model is not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Main-ring cycles from TEG step to first switch pulse, 100 mV, pump output started at Vdet - 30 mV (transistors, core extracted once drawn) | at most 300 |  | cycles |  |  |  | not measured |
-| Cold start to take-over (VOUT feeds the pulse generator), 100 mV, every node from 0 V (transistors) | at most 100 | 69.978 | ms | tt | 69.978 | 69.978 | met on the schematic |
+| Cold start to take-over (VOUT feeds the pulse generator), 100 mV, every node from 0 V (transistors) | at most 100 | 40.931 | ms | tt | 40.931 | 40.931 | met on the schematic |
 | The first burst wakes the boost: VOUT passes VP before the detector releases, from Vdet - 30 mV (transistors, every corner) | at least 1 |  | flag |  |  |  | not measured |
 | Main-ring swing at 100 mV, drivers and pump attached (transistors) | at least 80 |  | mV |  |  |  | not measured |
-| Main-ring swing at 100 mV, 20 mismatch samples at typical (transistors) | at least 80 | 91.545 | mV | tt sample 15 | 91.545 | 94.297 | met on the schematic |
+| Main-ring swing at 100 mV, 20 mismatch samples at typical (transistors) | at least 80 | 91.533 | mV | tt sample 15 | 91.533 | 94.395 | met on the schematic |
 | Corner flags latched from cold, once the three race rings have stopped and the flag rail is handed over (transistors) | at least 1, at most 1 |  | flags |  |  |  | not measured |
 | Detect voltage, first enable on a ramp from 0 V, 0 to 70 C (transistors) | at least 0.5, at most 0.8 | 0.74392 | V | sf_hot temp=70 | 0.56597 | 0.74392 | met on the schematic |
 | Detect voltage, 20 mismatch samples at typical (transistors) | at least 0.5, at most 0.8 | 0.63236 | V | tt sample 8 | 0.63236 | 0.65543 | met on the schematic |
 | Detector supply current, core and buffers, input at 0.4 V (transistors) | at most 5 | 0.79912 | nA | ff_hot | 0.79912 | 0.79912 | met on the schematic |
 | Highest pump output at 300 mV input (transistors) | at most 1.3 |  | V |  |  |  | not measured |
 | Pump-output ripple over the last 20 main-ring periods at 300 mV input: the clamp loop settles (transistors) | at most 50 |  | mV |  |  |  | not measured |
-| Mean input current from TEG step to detection, 100 mV (transistors) | at most 1 | 0.46934 | uA | tt | 0.46934 | 0.46934 | met on the schematic |
+| Mean input current from TEG step to detection, 100 mV (transistors) | at most 1 | 0.5512 | uA | tt | 0.5512 | 0.5512 | met on the schematic |
 | Start-up time, TEG step to first switch pulse, 150 mV (model, extracted-core parameters) | at most 20 |  | ms |  |  |  | not measured |
 | Start-up time, TEG step to first switch pulse, 100 mV (model, extracted-core parameters) | at most 100 |  | ms |  |  |  | not measured |
 | Pump charging current at 0.4 V output, 100 mV input: model against transistors | at most 20 |  | % |  |  |  | not measured |
@@ -108,13 +107,14 @@ While designing, `make sim BENCH=ring CORNER=tt` runs one bench at one corner; `
 run` does not). The pump bench gives the pump's output current at two loads, its Thevenin source and the
 load on VP; doc/budget.md uses it.
 
-`.ci/run` took 3164 s (52.7 min) of wall time in that fresh clone on this 8-core machine, with empty HOME,
-while three other ngspice runs shared the machine. The runs took about 390 core-minutes by their logs:
-coldstart 53, fire 98 (tt 44), race 99 (75 of it in the three 70 C runs that reach their minutes), ring 98
-(69 in the 20 mismatch samples, 24 in the 70 C runs that reach their minutes), clamp 25 (every run at its
-minutes), detect 14. That is well
-over the 150 core-minutes that a 2-core machine can give in 120 minutes, so on such a machine CI would not
-finish in time; it is an open item (`ci_time` in `signoff/pending`).
+`.ci/run` took 4711 s (78.5 min) of wall time in that fresh clone on this 8-core machine, with empty
+HOME, with up to four other ngspice runs sharing the machine for its first 50 minutes. The runs took about
+520 core-minutes by their folders' times, with the runs that reached their minutes counted at their
+limits: fire 172 (no figure at any corner), race 145 (ss_cold and fs_hot reached their 45 minutes), ring
+84 (49 in the 20 mismatch samples, 20 at sf_hot, which reached its minutes without a flag), clamp about 53
+(ff_hot reached its 20 minutes), coldstart 39, detect 11. That is well over the 150 core-minutes that a
+2-core machine can give in 120 minutes, so on such a machine CI would not finish in time; it is an open
+item (`ci_time` in `signoff/pending`).
 
 ## Layout of the repository
 

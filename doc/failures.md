@@ -198,3 +198,9 @@ transistors is a make target; its result and the budget are in the budget note.
   0.124 V in 5.9 ms (no flag latched), fs_hot 0.676 to 0.633 V in 8.3 ms. The diode-connected ladder's
   reverse leakage and the loads on VP outgrow its forward charge at 70 C (first cut).
 - **The start-up at ss_cold** is bound by the stage gain (above); the row stays open.
+- **The fire bench fires from its own preset with the re-planned ladder.** In the CI run of 361421d, at
+  every corner, the macro fired within the first ring cycles after the TEG step from VP at Vdet - 30 mV
+  with the 20 ladder nodes graded linearly from VIN to VP, during the bench's period pre-run, which has no
+  stop on EN; ngspice then stopped in that burst at tt, ss_cold and fs_hot. A linear grade is not the
+  NMOS ladder's loaded state (design review R8 warned of a flat one). To do: take the grade from the pump
+  bench's settled ladder at each corner, and stop the pre-run on EN.
