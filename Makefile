@@ -10,7 +10,7 @@ BENCH ?= ring
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: setup test pytest signoff pending coldstart pulse_gen sim clean
+.PHONY: setup test pytest signoff pending coldstart persistence pulse_gen sim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -41,6 +41,11 @@ coldstart: setup
 	  $(PYTHON) -m hoard.figures coldstart $(COLD_OUT)/spec/coldstart/tt/coldstart.txt doc/coldstart_tt.png; \
 	  $(PYTHON) -m hoard.figures burst $(COLD_OUT)/spec/coldstart/tt/coldstart.txt doc/coldstart_burst_tt.png; \
 	fi; exit $$status
+
+# the take-over held for 15 ms (three cout x rload) after VOUT first passes VP, from the fire bench's
+# preset (make persistence CORNER=ss_cold); takeover is 1 only if it held the whole time
+persistence: setup
+	signoff sim $(CONFIG) fire --corner $(CORNER) --samples 0 --at persist_ms=15 --out build/persistence_$(CORNER)
 
 # the pulse generator at four supply levels (no row uses it, so signoff run does not)
 pulse_gen: setup

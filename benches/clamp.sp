@@ -17,9 +17,10 @@ vilk lkm lk 0
 xclk lk 0 clamp
 
 * Bench aids outside the macro: tclk follows time (a stop on it sets no breakpoint), n0n is ring node n0
-* over VIN's set level.
+* less n1, over twice VIN's set level, about 0.5. It crosses 0.5 twice a cycle whatever the stages'
+* common level, which an uncompensated ring at a skewed corner moves.
 vclk tclk 0 pwl(0 0 100 100)
-bn0 n0n 0 v=v(xdut.xcore.xring.n0)/{vdd}
+bn0 n0n 0 v=0.5+(v(xdut.xcore.xring.n0)-v(xdut.xcore.xring.n1))/(2*{vdd})
 
 * VP at vpre above the clamp's level, the ladder graded from VIN to vtop (node k at VIN + k (vtop - VIN) / 20)
 .ic v(vp)={vpre} v(xdut.xpump.xcvp.1)={vpre}
@@ -49,13 +50,13 @@ echo "i_leak_800mv_na = $&i_leak_800mv_na"
 alterparam tteg=0
 reset
 save v(n0n)
-stop when v(n0n) < 0.3
+stop when v(n0n) < 0.4
 tran 10n 20 0 0.2u uic
 let edges = 0
 let t_first = 0
 while edges < 6
   delete all
-  stop when v(n0n) > 0.7
+  stop when v(n0n) > 0.6
   resume
   delete all
   let edges = edges + 1
@@ -63,7 +64,7 @@ while edges < 6
     let t_first = time[length(time)-1]
   end
   if edges < 6
-    stop when v(n0n) < 0.3
+    stop when v(n0n) < 0.4
     resume
   end
 end

@@ -15,51 +15,15 @@ vid vin vind 0
 viq vin vinq 0
 xring vinr 0 sf fs p pb main_ring
 xrace vinc 0 vp sf fs corner_detect
-xdrv1 p ck1 vind 0 sf fs clk_driver
-xdrv2 pb ck2 vind 0 sf fs clk_driver
-xdrv3 p ck3 vind 0 sf fs clk_driver
-xdrv4 pb ck4 vind 0 sf fs clk_driver
-xdrv5 p ck5 vind 0 sf fs clk_driver
-xdrv6 pb ck6 vind 0 sf fs clk_driver
-xdrv7 p ck7 vind 0 sf fs clk_driver
-xdrv8 pb ck8 vind 0 sf fs clk_driver
-xdrv9 p ck9 vind 0 sf fs clk_driver
-xdrv10 pb ck10 vind 0 sf fs clk_driver
-xdrv11 p ck11 vind 0 sf fs clk_driver
-xdrv12 pb ck12 vind 0 sf fs clk_driver
-xdrv13 p ck13 vind 0 sf fs clk_driver
-xdrv14 pb ck14 vind 0 sf fs clk_driver
-xdrv15 p ck15 vind 0 sf fs clk_driver
-xdrv16 pb ck16 vind 0 sf fs clk_driver
-xdrv17 p ck17 vind 0 sf fs clk_driver
-xdrv18 pb ck18 vind 0 sf fs clk_driver
-xdrv19 p ck19 vind 0 sf fs clk_driver
-xdrv20 pb ck20 vind 0 sf fs clk_driver
-xpump vinq vp 0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 ck19 ck20 pump
+xdrva p ck vind 0 sf fs clk_driver stages=10
+xdrvb pb ckb vind 0 sf fs clk_driver stages=10
+xpump vinq vp 0 ck ckb pump
 xclamp vp 0 clamp
 cwp p 0 20f
 cwpb pb 0 20f
 cwvp vp 0 50f
-cwck1 ck1 0 20f
-cwck2 ck2 0 20f
-cwck3 ck3 0 20f
-cwck4 ck4 0 20f
-cwck5 ck5 0 20f
-cwck6 ck6 0 20f
-cwck7 ck7 0 20f
-cwck8 ck8 0 20f
-cwck9 ck9 0 20f
-cwck10 ck10 0 20f
-cwck11 ck11 0 20f
-cwck12 ck12 0 20f
-cwck13 ck13 0 20f
-cwck14 ck14 0 20f
-cwck15 ck15 0 20f
-cwck16 ck16 0 20f
-cwck17 ck17 0 20f
-cwck18 ck18 0 20f
-cwck19 ck19 0 20f
-cwck20 ck20 0 20f
+cwck ck 0 200f
+cwckb ckb 0 200f
 xdet vp en 0 detector
 xpg vp en lx vout 0 pulse_gen
 cwen en 0 10f
@@ -68,9 +32,10 @@ xl ila lx bench_ind
 xout vout 0 bench_out
 
 * Bench aids outside the macro: tclk follows time (a stop on it sets no breakpoint), n0n is ring node n0
-* over VIN's set level.
+* less n1, over twice VIN's set level, about 0.5. It crosses 0.5 twice a cycle whatever the stages'
+* common level, which an uncompensated ring at a skewed corner moves.
 vclk tclk 0 pwl(0 0 100 100)
-bn0 n0n 0 v=v(xring.n0)/{vdd}
+bn0 n0n 0 v=0.5+(v(xring.n0)-v(xring.n1))/(2*{vdd})
 
 * release voltage: a second detector on a slow ramp up and down, with its enable load
 vrm vrms 0 pwl(0 0 190m {0.95*vramp} 198m {0.95*vramp} 328m {0.3*vramp})
@@ -83,17 +48,27 @@ bdm ddm 0 v=v(enm)-0.5*v(vdm)
 * stop probe: VOUT over VP once EN is up, reads three nodes
 bdto dto 0 v=(v(en) > 0.3) ? v(vout)-v(vp) : -1
 
-* Time-step pacer, a simulator aid outside the macro. While EN is up (the burst) or, with VP above
-* 0.45 V, while the detector's comparator output or a buffer is in the middle of its swing, a digital
-* oscillator forces a time point every 25 ns, because ngspice retries a failed Newton step from the
-* diverged iterate and the PSP models never recover from a step that jumps a fast edge of the detector
-* or the pulse generator (every 50 ns still stopped one cold start at tt in the burst). It reads four
-* nodes and drives an isolated dummy net.
-bpc pc 0 v=((v(en) > 0.5*v(vp)) && (v(vp) > 0.3)) || ((v(vp) > 0.45) && (((v(xdet.y) > 0.2*v(vp)) && (v(xdet.y) < 0.8*v(vp))) || ((v(xdet.z) > 0.2*v(vp)) && (v(xdet.z) < 0.8*v(vp))))) ? 1 : 0
+* Time-step pacer, a simulator aid outside the macro. A digital oscillator forces a time point every
+* 25 ns while EN is up (the burst), while a corner flag moves faster than 1 mV/us, and, with VP above
+* 0.45 V, while the detector's comparator output or a buffer is in the middle of its swing and moving
+* faster than 1 mV/us; it forces one every 250 ns while one of them moves faster than 0.1 mV/us.
+* ngspice retries a failed Newton step from the diverged iterate, and the PSP models never recover from
+* a step that jumps a fast edge of the detector, a flag latch or the pulse generator (every 50 ns still
+* stopped one cold start at tt in the burst, and a flag latch's edge stopped the fire bench at tt and
+* ff_hot with 'timestep too small' at the Schottky). The slope terms matter at ss_cold and from the fire
+* bench's preset, where the comparator output rests mid-rail for hundreds of ring cycles below Vdet and a
+* pacer on the level alone crawled at 25 ns steps. The probes dy, dz, dqt, dsf and dfs carry the slopes.
+* It reads seven nodes and drives an isolated dummy net.
+bdy dy 0 v=ddt(v(xdet.y))
+bdz dz 0 v=ddt(v(xdet.z))
+bdqt dqt 0 v=ddt(v(xrace.qt))
+bdsf dsf 0 v=ddt(v(sf))
+bdfs dfs 0 v=ddt(v(fs))
+bpc pc 0 v=(((v(en) > 0.5*v(vp)) && (v(vp) > 0.3)) || ((v(vp) > 0.45) && ((((v(xdet.y) > 0.2*v(vp)) && (v(xdet.y) < 0.8*v(vp))) && (abs(v(dy)) > 1e3)) || (((v(xdet.z) > 0.2*v(vp)) && (v(xdet.z) < 0.8*v(vp))) && (abs(v(dz)) > 1e3)))) || (abs(v(dqt)) > 1e3) || (abs(v(dsf)) > 1e3) || (abs(v(dfs)) > 1e3)) ? 2 : ((((v(vp) > 0.45) && ((((v(xdet.y) > 0.2*v(vp)) && (v(xdet.y) < 0.8*v(vp))) && (abs(v(dy)) > 1e2)) || (((v(xdet.z) > 0.2*v(vp)) && (v(xdet.z) < 0.8*v(vp))) && (abs(v(dz)) > 1e2)))) || (abs(v(dqt)) > 1e2) || (abs(v(dsf)) > 1e2) || (abs(v(dfs)) > 1e2)) ? 1 : 0)
 apace pc pclk pacer
 adac [pclk] [pdum] pacer_dac
 rpdum pdum 0 1meg
-.model pacer d_osc(cntl_array=[0 0.05 0.1 2] freq_array=[1 1 2e7 2e7] duty_cycle=0.5 init_phase=0
+.model pacer d_osc(cntl_array=[0 0.5 0.6 1.5 1.6 2] freq_array=[1 1 2e6 2e6 2e7 2e7] duty_cycle=0.5 init_phase=0
 + rise_delay=1n fall_delay=1n)
 .model pacer_dac dac_bridge(out_low=0 out_high=0 out_undef=0 t_rise=1n t_fall=1n)
 
@@ -123,13 +98,13 @@ alterparam vramp=0
 reset
 * period from the 2nd to the 6th rising edge of n0, for the step bound and the run's length
 save v(n0n)
-stop when v(n0n) < 0.3
+stop when v(n0n) < 0.4
 tran 10n 20 0 1u uic
 let edges = 0
 let t_first = 0
 while edges < 6
   delete all
-  stop when v(n0n) > 0.7
+  stop when v(n0n) > 0.6
   resume
   delete all
   let edges = edges + 1
@@ -137,7 +112,7 @@ while edges < 6
     let t_first = time[length(time)-1]
   end
   if edges < 6
-    stop when v(n0n) < 0.3
+    stop when v(n0n) < 0.4
     resume
   end
 end

@@ -5,14 +5,14 @@
 .include $ROOT/cells/charger.spice
 .include $ROOT/cells/hoard_ember.spice
 .include $ROOT/benches/parts.spice
-.param tteg=1 vpre=0.62 vramp=0 vtop=0.95 run3=0 d_x=0 d_n1=0 d_n2=0 d_n3=0 d_nf=0 d_y=0 d_z=0 d_en=0 d_xcx1=0
+.param tteg=1 vpre=0.62 vramp=0 vtop=0.95 tramp=190m run3=0 persist_ms=0 d_x=0 d_n1=0 d_n2=0 d_n3=0 d_nf=0 d_y=0 d_z=0 d_en=0 d_xcx1=0
 xteg vin 0 teg_src tdel={tteg}
 xdut vin lx vout 0 hoard_ember
 vil vin ila 0
 xl ila lx bench_ind
 xout vout 0 bench_out
 * the detector alone: its detect voltage (run 1) and its state at vpre (run 2)
-vrm vrms 0 pwl(0 0 190m {vtop*vramp} 198m {vtop*vramp} 328m {0.3*vramp})
+vrm vrms 0 pwl(0 0 {tramp} {vtop*vramp} {tramp+8m} {vtop*vramp} {tramp+138m} {0.3*vramp})
 rrm vrms vdm 1meg
 xcdm vdm 0 cap_cmim w=115u l=115u
 xdm vdm enm 0 detector
@@ -22,21 +22,34 @@ bdm ddm 0 v=v(enm)-0.5*v(vdm)
 bdto dto 0 v=(v(xdut.en) > 0.3) ? v(vout)-v(xdut.vp) : -1
 
 * Bench aids outside the macro: tclk follows time (a stop on it sets no breakpoint), n0n is ring node n0
-* over VIN's set level.
+* less n1, over twice VIN's set level, about 0.5. It crosses 0.5 twice a cycle whatever the stages'
+* common level, which an uncompensated ring at a skewed corner moves. npers carries persist_ms to the
+* control section.
 vclk tclk 0 pwl(0 0 100 100)
-bn0 n0n 0 v=v(xdut.xchg.xcore.xring.n0)/{vdd}
+vpers npers 0 {persist_ms}
+bn0 n0n 0 v=0.5+(v(xdut.xchg.xcore.xring.n0)-v(xdut.xchg.xcore.xring.n1))/(2*{vdd})
 
-* Time-step pacer, a simulator aid outside the macro. While EN is up (the burst) or, with VP above
-* 0.45 V, while the detector's comparator output or a buffer is in the middle of its swing, a digital
-* oscillator forces a time point every 25 ns, because ngspice retries a failed Newton step from the
-* diverged iterate and the PSP models never recover from a step that jumps a fast edge of the detector
-* or the pulse generator (every 50 ns still stopped one cold start at tt in the burst). It reads four
-* nodes and drives an isolated dummy net.
-bpc pc 0 v=((v(xdut.en) > 0.5*v(xdut.vp)) && (v(xdut.vp) > 0.3)) || ((v(xdut.vp) > 0.45) && (((v(xdut.xdet.y) > 0.2*v(xdut.vp)) && (v(xdut.xdet.y) < 0.8*v(xdut.vp))) || ((v(xdut.xdet.z) > 0.2*v(xdut.vp)) && (v(xdut.xdet.z) < 0.8*v(xdut.vp))))) ? 1 : 0
+* Time-step pacer, a simulator aid outside the macro. A digital oscillator forces a time point every
+* 25 ns while EN is up (the burst), while a corner flag moves faster than 1 mV/us, and, with VP above
+* 0.45 V, while the detector's comparator output or a buffer is in the middle of its swing and moving
+* faster than 1 mV/us; it forces one every 250 ns while one of them moves faster than 0.1 mV/us.
+* ngspice retries a failed Newton step from the diverged iterate, and the PSP models never recover from
+* a step that jumps a fast edge of the detector, a flag latch or the pulse generator (every 50 ns still
+* stopped one cold start at tt in the burst, and a flag latch's edge stopped the fire bench at tt and
+* ff_hot with 'timestep too small' at the Schottky). The slope terms matter at ss_cold and from the fire
+* bench's preset, where the comparator output rests mid-rail for hundreds of ring cycles below Vdet and a
+* pacer on the level alone crawled at 25 ns steps. The probes dy, dz, dqt, dsf and dfs carry the slopes.
+* It reads seven nodes and drives an isolated dummy net.
+bdy dy 0 v=ddt(v(xdut.xdet.y))
+bdz dz 0 v=ddt(v(xdut.xdet.z))
+bdqt dqt 0 v=ddt(v(xdut.xchg.xcore.xrace.qt))
+bdsf dsf 0 v=ddt(v(xdut.sf))
+bdfs dfs 0 v=ddt(v(xdut.fs))
+bpc pc 0 v=(((v(xdut.en) > 0.5*v(xdut.vp)) && (v(xdut.vp) > 0.3)) || ((v(xdut.vp) > 0.45) && ((((v(xdut.xdet.y) > 0.2*v(xdut.vp)) && (v(xdut.xdet.y) < 0.8*v(xdut.vp))) && (abs(v(dy)) > 1e3)) || (((v(xdut.xdet.z) > 0.2*v(xdut.vp)) && (v(xdut.xdet.z) < 0.8*v(xdut.vp))) && (abs(v(dz)) > 1e3)))) || (abs(v(dqt)) > 1e3) || (abs(v(dsf)) > 1e3) || (abs(v(dfs)) > 1e3)) ? 2 : ((((v(xdut.vp) > 0.45) && ((((v(xdut.xdet.y) > 0.2*v(xdut.vp)) && (v(xdut.xdet.y) < 0.8*v(xdut.vp))) && (abs(v(dy)) > 1e2)) || (((v(xdut.xdet.z) > 0.2*v(xdut.vp)) && (v(xdut.xdet.z) < 0.8*v(xdut.vp))) && (abs(v(dz)) > 1e2)))) || (abs(v(dqt)) > 1e2) || (abs(v(dsf)) > 1e2) || (abs(v(dfs)) > 1e2)) ? 1 : 0)
 apace pc pclk pacer
 adac [pclk] [pdum] pacer_dac
 rpdum pdum 0 1meg
-.model pacer d_osc(cntl_array=[0 0.05 0.1 2] freq_array=[1 1 2e7 2e7] duty_cycle=0.5 init_phase=0
+.model pacer d_osc(cntl_array=[0 0.5 0.6 1.5 1.6 2] freq_array=[1 1 2e6 2e6 2e7 2e7] duty_cycle=0.5 init_phase=0
 + rise_delay=1n fall_delay=1n)
 .model pacer_dac dac_bridge(out_low=0 out_high=0 out_undef=0 t_rise=1n t_fall=1n)
 .ic v(xdut.vp)={run3*(vpre)} v(xdut.xchg.xpump.xcvp.1)={run3*(vpre)} v(xdut.xpg.enb)={run3*(vpre)}
@@ -77,11 +90,17 @@ set vrel_value = "$&vrel_fire_v"
 
 * settle xdm at 30 mV below the detect voltage, EN low
 let vpre_new = vdet_fire_v - 0.03
+* ramp it there at 25 V/s, under the pump's slope, and hold it 6 ms
 alterparam vpre = $&vpre_new
 alterparam vtop = $&vpre_new
+alterparam tramp = 24m
 reset
 save v(xdm.x) v(xdm.n1) v(xdm.n2) v(xdm.n3) v(xdm.nf) v(xdm.y) v(xdm.z) v(enm) v(xdm.xcx.1) v(vdm)
-tran 1n 14m 0 10u uic
+tran 1n 30m 0 10u uic
+if v(enm)[length(time)-1] > 0.5*v(vdm)[length(time)-1]
+  echo "fire: the detector fired on its way to the preset; run 3 skipped"
+  quit
+end
 let dv = v(xdm.x)[length(time)-1]
 alterparam d_x = $&dv
 let dv = v(xdm.n1)[length(time)-1]
@@ -109,23 +128,37 @@ alterparam tteg = 0
 alterparam run3 = 1
 
 * period from the 2nd to the 6th rising edge of n0, for the step bound and the run's length
+* EN rising here, before any flag can latch, ends the deck with no figure.
 reset
-save v(n0n)
-stop when v(n0n) < 0.3
+save v(n0n) v(xdut.en)
+stop when v(n0n) < 0.4
+stop when v(xdut.en) > 0.3
 tran 1n 20 0 1u uic
 let edges = 0
 let t_first = 0
 while edges < 6
+  if vecmax(v(xdut.en)) > 0.3
+    let t_pre = time[length(time)-1]
+    echo "fire: EN rose during the period pre-run at $&t_pre s; no figure"
+    quit
+  end
   delete all
-  stop when v(n0n) > 0.7
+  stop when v(n0n) > 0.6
+  stop when v(xdut.en) > 0.3
   resume
   delete all
+  if vecmax(v(xdut.en)) > 0.3
+    let t_pre = time[length(time)-1]
+    echo "fire: EN rose during the period pre-run at $&t_pre s; no figure"
+    quit
+  end
   let edges = edges + 1
   if edges = 2
     let t_first = time[length(time)-1]
   end
   if edges < 6
-    stop when v(n0n) < 0.3
+    stop when v(n0n) < 0.4
+    stop when v(xdut.en) > 0.3
     resume
   end
 end
@@ -138,7 +171,7 @@ set per_s = "$&per"
 set tmax_s = "$&tmax"
 
 reset
-save v(vin) v(xdut.vp) v(xdut.en) v(xdut.xpg.gb) i(vil) v(vout) v(dto) v(n0n) v(tclk) v(xdut.sf) v(xdut.fs) v(xdut.xchg.xcore.xrace.qt) v(xdut.xchg.xcore.xrace.vl) v(xdut.xchg.xcore.xring.n0) v(xdut.xpg.vddp)
+save v(vin) v(xdut.vp) v(xdut.en) v(xdut.xpg.gb) i(vil) v(vout) v(dto) v(n0n) v(tclk) v(npers) v(xdut.sf) v(xdut.fs) v(xdut.xchg.xcore.xrace.qt) v(xdut.xchg.xcore.xrace.vl) v(xdut.xchg.xcore.xring.n0) v(xdut.xpg.vddp)
 
 * Run in steps of 25 ring cycles to the first crossing of VOUT over VP, or to 330 cycles (the row's
 * 300 and a margin).
@@ -227,7 +260,8 @@ if v(xdut.en)[len-1] > 0.3
   end
 end
 if crossed > 0
-  let t_guard = time[length(time)-1] + 3m
+  let t_cross = time[length(time)-1]
+  let t_guard = t_cross + 3m
   let pulses = 0
   while pulses < 12
     delete all
@@ -239,6 +273,16 @@ if crossed > 0
     stop when v(tclk) > $&t_guard
     resume
     let pulses = pulses + 1
+  end
+
+  * with persist_ms set (make persistence), on to that time after the crossing
+  let persist = v(npers)[0]
+  if persist > 0
+    let t_hold = t_cross + persist*1e-3
+    echo "fire: holding the take-over to $&t_hold s"
+    delete all
+    stop when v(tclk) > $&t_hold
+    resume
   end
 end
 let vin = v(vin)

@@ -25,9 +25,10 @@ rvol voutl 0 470k
 xlrace 0 0 lvp sfl fsl corner_detect
 
 * Bench aids outside the macro: tclk follows time (a stop on it sets no breakpoint), n0n is ring node n0
-* over VIN's set level.
+* less n1, over twice VIN's set level, about 0.5. It crosses 0.5 twice a cycle whatever the stages'
+* common level, which an uncompensated ring at a skewed corner moves.
 vclk tclk 0 pwl(0 0 100 100)
-bn0 n0n 0 v=v(xdut.xcore.xring.n0)/{vdd}
+bn0 n0n 0 v=0.5+(v(xdut.xcore.xring.n0)-v(xdut.xcore.xring.n1))/(2*{vdd})
 
 * the ladder graded from VIN to the load (node k at VIN + k (vload - VIN) / 20)
 .ic v(xdut.xpump.n1)={vdd+1*(vload-vdd)/20} v(xdut.xpump.xc1.1)={vdd+1*(vload-vdd)/20} v(xdut.xpump.n2)={vdd+2*(vload-vdd)/20} v(xdut.xpump.xc2.1)={vdd+2*(vload-vdd)/20} v(xdut.xpump.n3)={vdd+3*(vload-vdd)/20} v(xdut.xpump.xc3.1)={vdd+3*(vload-vdd)/20}
@@ -63,13 +64,13 @@ alterparam tteg=0
 alterparam vramp=0
 reset
 save v(n0n)
-stop when v(n0n) < 0.3
+stop when v(n0n) < 0.4
 tran 10n 20 0 1u uic
 let edges = 0
 let t_first = 0
 while edges < 6
   delete all
-  stop when v(n0n) > 0.7
+  stop when v(n0n) > 0.6
   resume
   delete all
   let edges = edges + 1
@@ -77,7 +78,7 @@ while edges < 6
     let t_first = time[length(time)-1]
   end
   if edges < 6
-    stop when v(n0n) < 0.3
+    stop when v(n0n) < 0.4
     resume
   end
 end

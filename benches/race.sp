@@ -11,22 +11,29 @@ xcen en 0 cap_cmim w=6.3u l=6.3u
 
 * Time-step pacer, a simulator aid outside the macro. While VP is above 0.45 V and the detector's
 * comparator output or one of its buffers is in the middle of its swing (a fifth to four fifths of VP), a
-* digital oscillator forces a time point every 50 ns, because ngspice retries a failed Newton step from
-* the diverged iterate and the PSP models never recover from a step that jumps a fast edge of the
-* detector (VP reaches the detect voltage in this run at tt and ss_cold). It reads four nodes and drives
-* an isolated dummy net.
-bpc pc 0 v=(v(vp) > 0.45) && (((v(xdet.y) > 0.2*v(vp)) && (v(xdet.y) < 0.8*v(vp))) || ((v(xdet.z) > 0.2*v(vp)) && (v(xdet.z) < 0.8*v(vp))) || ((v(en) > 0.2*v(vp)) && (v(en) < 0.8*v(vp)))) ? 1 : 0
+* digital oscillator forces a time point every 50 ns while that node moves faster than 1 mV/us and every
+* 250 ns while it moves faster than 0.1 mV/us, because ngspice retries a failed Newton step from the
+* diverged iterate and the PSP models never recover from a step that jumps a fast edge of the detector
+* (VP reaches the detect voltage in this run at tt and ss_cold). The slope terms matter at ss_cold, where
+* the comparator output rests mid-rail for hundreds of ring cycles on the way to Vdet and a pacer on the
+* level alone crawled at 50 ns steps. The probes dy, dz and den carry the slopes. It reads four nodes and
+* drives an isolated dummy net.
+bdy dy 0 v=ddt(v(xdet.y))
+bdz dz 0 v=ddt(v(xdet.z))
+bden den 0 v=ddt(v(en))
+bpc pc 0 v=(((v(vp) > 0.45) && ((((v(xdet.y) > 0.2*v(vp)) && (v(xdet.y) < 0.8*v(vp))) && (abs(v(dy)) > 1e3)) || (((v(xdet.z) > 0.2*v(vp)) && (v(xdet.z) < 0.8*v(vp))) && (abs(v(dz)) > 1e3)) || (((v(en) > 0.2*v(vp)) && (v(en) < 0.8*v(vp))) && (abs(v(den)) > 1e3))))) ? 2 : ((((v(vp) > 0.45) && ((((v(xdet.y) > 0.2*v(vp)) && (v(xdet.y) < 0.8*v(vp))) && (abs(v(dy)) > 1e2)) || (((v(xdet.z) > 0.2*v(vp)) && (v(xdet.z) < 0.8*v(vp))) && (abs(v(dz)) > 1e2)) || (((v(en) > 0.2*v(vp)) && (v(en) < 0.8*v(vp))) && (abs(v(den)) > 1e2))))) ? 1 : 0)
 apace pc pclk pacer
 adac [pclk] [pdum] pacer_dac
 rpdum pdum 0 1meg
-.model pacer d_osc(cntl_array=[0 0.05 0.1 2] freq_array=[1 1 1e7 1e7] duty_cycle=0.5 init_phase=0
+.model pacer d_osc(cntl_array=[0 0.5 0.6 1.5 1.6 2] freq_array=[1 1 2e6 2e6 1e7 1e7] duty_cycle=0.5 init_phase=0
 + rise_delay=1n fall_delay=1n)
 .model pacer_dac dac_bridge(out_low=0 out_high=0 out_undef=0 t_rise=1n t_fall=1n)
 
 * Bench aids outside the macro: tclk follows time (a stop on it sets no breakpoint), n0n is ring node n0
-* over VIN's set level.
+* less n1, over twice VIN's set level, about 0.5. It crosses 0.5 twice a cycle whatever the stages'
+* common level, which an uncompensated ring at a skewed corner moves.
 vclk tclk 0 pwl(0 0 100 100)
-bn0 n0n 0 v=v(xdut.xcore.xring.n0)/{vdd}
+bn0 n0n 0 v=0.5+(v(xdut.xcore.xring.n0)-v(xdut.xcore.xring.n1))/(2*{vdd})
 .control
 set num_threads=1
 
@@ -37,13 +44,13 @@ set wr_vecnames
 
 * period from the 2nd to the 6th rising edge of n0, for the step bound and the run's length
 save v(n0n)
-stop when v(n0n) < 0.3
+stop when v(n0n) < 0.4
 tran 10n 50 0 1u uic
 let edges = 0
 let t_first = 0
 while edges < 6
   delete all
-  stop when v(n0n) > 0.7
+  stop when v(n0n) > 0.6
   resume
   delete all
   let edges = edges + 1
@@ -51,7 +58,7 @@ while edges < 6
     let t_first = time[length(time)-1]
   end
   if edges < 6
-    stop when v(n0n) < 0.3
+    stop when v(n0n) < 0.4
     resume
   end
 end
@@ -66,7 +73,9 @@ reset
 
 * Run in steps of 25 main-ring cycles. Once no race ring has made a rising edge for a whole step (after
 * the first 50 cycles), run 380 cycles more; stop at 900 cycles in any case (VP reaches the detect
-* voltage near 450 cycles at tt and the race must be over well before).
+* voltage near 450 cycles at tt and the race must be over well before). Stop also when, with the race
+* rings still running, no flag is over half of VL and VP has risen less than 5 mV over the last 100
+* cycles: VP has stalled and the race can no longer end before VP reaches the detect voltage.
 save v(vin) v(vp) v(sf) v(fs) v(n0n) v(tclk) v(xdut.xcore.xrace.qt) v(xdut.xcore.xrace.vl) v(xdut.xcore.xrace.rt0) v(xdut.xcore.xrace.rs0) v(xdut.xcore.xrace.rf0) v(xdut.xcore.xrace.fpt) v(xdut.xcore.xrace.fps) v(xdut.xcore.xrace.fpf) v(xdut.xcore.xring.n0)
 let t_next = 25*$per_s
 stop when v(tclk) > $&t_next
@@ -74,6 +83,8 @@ tran 10n 50 0 $tmax_s uic
 let per = $per_s
 let c_end = 900
 let t_prev = 0
+let c_ref = 0
+let vp_ref = 0
 let done = 0
 while done < 1
   let len = length(time)
@@ -101,6 +112,31 @@ while done < 1
         let c_end = cycles + 380
         echo "race: race rings stopped by cycle $&cycles"
       end
+    end
+  end
+
+  * stall check every 100 cycles while the race rings run
+  if c_end > 899
+    if cycles - c_ref >= 100
+      let vp_now = v(vp)[len-1]
+      let vl_now = v(xdut.xcore.xrace.vl)[len-1]
+      let fl_now = v(xdut.xcore.xrace.qt)[len-1]
+      if v(sf)[len-1] > fl_now
+        let fl_now = v(sf)[len-1]
+      end
+      if v(fs)[len-1] > fl_now
+        let fl_now = v(fs)[len-1]
+      end
+      if c_ref > 0
+        if vp_now - vp_ref < 0.005
+          if fl_now < 0.5*vl_now
+            echo "race: no flag and VP stalled at $&vp_now V by cycle $&cycles"
+            let c_end = cycles
+          end
+        end
+      end
+      let c_ref = cycles
+      let vp_ref = vp_now
     end
   end
   let t_prev = t_now

@@ -11,9 +11,11 @@ xdet vp en 0 detector
 xcen en 0 cap_cmim w=6.3u l=6.3u
 
 * Bench aids outside the macro: tclk follows time (a stop on it sets no breakpoint), n0n is ring node n0
-* over VIN's set level, and flagset is above 0 once a flag is over 60% of VL.
+* less n1, over twice VIN's set level, about 0.5 (it crosses 0.5 twice a cycle whatever the stages'
+* common level, which an uncompensated ring at a skewed corner moves). flagset is above 0 once a
+* flag is over 60% of VL.
 vclk tclk 0 pwl(0 0 100 100)
-bn0 n0n 0 v=v(xdut.xcore.xring.n0)/{vdd}
+bn0 n0n 0 v=0.5+(v(xdut.xcore.xring.n0)-v(xdut.xcore.xring.n1))/(2*{vdd})
 bfl flagset 0 v=(v(xdut.xcore.xrace.vl) > 0.05) ? max(max(v(xdut.xcore.xrace.qt), v(sf)), v(fs)) - 0.6*v(xdut.xcore.xrace.vl) : -1
 
 * VP at vpre, the ladder graded from VIN to it (node k at VIN + k (vpre - VIN) / 20)
@@ -32,13 +34,13 @@ set wr_vecnames
 
 * period from the 2nd to the 6th rising edge of n0, for the step bound and the run's length
 save v(n0n)
-stop when v(n0n) < 0.3
+stop when v(n0n) < 0.4
 tran 10n 20 0 1u uic
 let edges = 0
 let t_first = 0
 while edges < 6
   delete all
-  stop when v(n0n) > 0.7
+  stop when v(n0n) > 0.6
   resume
   delete all
   let edges = edges + 1
@@ -46,7 +48,7 @@ while edges < 6
     let t_first = time[length(time)-1]
   end
   if edges < 6
-    stop when v(n0n) < 0.3
+    stop when v(n0n) < 0.4
     resume
   end
 end
@@ -59,14 +61,14 @@ set per_s = "$&per"
 set tmax_s = "$&tmax"
 reset
 
-* Run in steps of 25 cycles until a flag has latched, then 40 cycles more; stop at 300 cycles with
-* none. The post script judges the last 12 cycles.
+* Run in steps of 25 cycles until a flag has latched, then 40 cycles more; stop at 200 cycles with
+* none (the slowest latch seen, at ss_cold, came by cycle 74). The post script judges the last 12 cycles.
 save v(vin) v(vp) v(sf) v(fs) v(n0n) v(tclk) v(flagset) v(xdut.xcore.xrace.qt) v(xdut.xcore.xrace.vl) v(xdut.xcore.xring.n0) v(xdut.xcore.xring.n1) v(xdut.xcore.xring.n2) v(xdut.xcore.xring.n3) v(xdut.xcore.xring.n4) v(xdut.xcore.xring.n5) v(xdut.xcore.xring.n6) v(xdut.xcore.xring.n7) v(xdut.xcore.xring.n8) v(xdut.xcore.xring.n9) v(xdut.xcore.xring.n10) v(xdut.xcore.xring.n11) v(xdut.xcore.xring.n12)
 let t_next = 25*$per_s
 stop when v(tclk) > $&t_next
 tran 10n 20 0 $tmax_s uic
 let per = $per_s
-let c_end = 300
+let c_end = 200
 let t_prev = -1
 let done = 0
 while done < 1
@@ -80,7 +82,7 @@ while done < 1
     let done = 1
   end
   let t_prev = t_now
-  if c_end > 299
+  if c_end > 199
     if vecmax(v(flagset)) > 0
       let c_end = cycles + 40
       echo "ring: a flag latched by cycle $&cycles"

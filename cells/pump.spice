@@ -1,6 +1,6 @@
 * Dickson pump with reservoir
-.subckt pump VDD VP VSS CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CK16 CK17 CK18 CK19 CK20
-* ladder, 20 stages of 10 pF
+.subckt pump VDD VP VSS CK CKB
+* ladder, 20 stages of 10 pF, odd stages on CK and even on CKB
 * 16 stages stalled VP at 0.64 V at tt, under the detector; 20 reach 0.74 V at 60 ms and still rise
 * transfer NMOS 20u/2u, diode-connected from the node below, bulk on VSS
 * L 2u sits near the reverse short-channel peak: the lowest threshold of the lv NMOS, so twice the
@@ -8,45 +8,45 @@
 * 20u, not more, because wider devices leak back in the off phase (200u stalled VP at 0.16 V at tt)
 * two fingers of 10u
 xt1 VDD VDD n1 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc1 n1 CK1 cap_cmim w=81.6u l=81.6u
+xc1 n1 CK cap_cmim w=81.6u l=81.6u
 xt2 n1 n1 n2 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc2 n2 CK2 cap_cmim w=81.6u l=81.6u
+xc2 n2 CKB cap_cmim w=81.6u l=81.6u
 xt3 n2 n2 n3 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc3 n3 CK3 cap_cmim w=81.6u l=81.6u
+xc3 n3 CK cap_cmim w=81.6u l=81.6u
 xt4 n3 n3 n4 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc4 n4 CK4 cap_cmim w=81.6u l=81.6u
+xc4 n4 CKB cap_cmim w=81.6u l=81.6u
 xt5 n4 n4 n5 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc5 n5 CK5 cap_cmim w=81.6u l=81.6u
+xc5 n5 CK cap_cmim w=81.6u l=81.6u
 xt6 n5 n5 n6 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc6 n6 CK6 cap_cmim w=81.6u l=81.6u
+xc6 n6 CKB cap_cmim w=81.6u l=81.6u
 xt7 n6 n6 n7 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc7 n7 CK7 cap_cmim w=81.6u l=81.6u
+xc7 n7 CK cap_cmim w=81.6u l=81.6u
 xt8 n7 n7 n8 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc8 n8 CK8 cap_cmim w=81.6u l=81.6u
+xc8 n8 CKB cap_cmim w=81.6u l=81.6u
 xt9 n8 n8 n9 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc9 n9 CK9 cap_cmim w=81.6u l=81.6u
+xc9 n9 CK cap_cmim w=81.6u l=81.6u
 xt10 n9 n9 n10 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc10 n10 CK10 cap_cmim w=81.6u l=81.6u
+xc10 n10 CKB cap_cmim w=81.6u l=81.6u
 xt11 n10 n10 n11 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc11 n11 CK11 cap_cmim w=81.6u l=81.6u
+xc11 n11 CK cap_cmim w=81.6u l=81.6u
 xt12 n11 n11 n12 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc12 n12 CK12 cap_cmim w=81.6u l=81.6u
+xc12 n12 CKB cap_cmim w=81.6u l=81.6u
 xt13 n12 n12 n13 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc13 n13 CK13 cap_cmim w=81.6u l=81.6u
+xc13 n13 CK cap_cmim w=81.6u l=81.6u
 xt14 n13 n13 n14 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc14 n14 CK14 cap_cmim w=81.6u l=81.6u
+xc14 n14 CKB cap_cmim w=81.6u l=81.6u
 xt15 n14 n14 n15 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc15 n15 CK15 cap_cmim w=81.6u l=81.6u
+xc15 n15 CK cap_cmim w=81.6u l=81.6u
 xt16 n15 n15 n16 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc16 n16 CK16 cap_cmim w=81.6u l=81.6u
+xc16 n16 CKB cap_cmim w=81.6u l=81.6u
 xt17 n16 n16 n17 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc17 n17 CK17 cap_cmim w=81.6u l=81.6u
+xc17 n17 CK cap_cmim w=81.6u l=81.6u
 xt18 n17 n17 n18 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc18 n18 CK18 cap_cmim w=81.6u l=81.6u
+xc18 n18 CKB cap_cmim w=81.6u l=81.6u
 xt19 n18 n18 n19 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc19 n19 CK19 cap_cmim w=81.6u l=81.6u
+xc19 n19 CK cap_cmim w=81.6u l=81.6u
 xt20 n19 n19 n20 VSS sg13_lv_nmos w=20u l=2u ng=2
-xc20 n20 CK20 cap_cmim w=81.6u l=81.6u
+xc20 n20 CKB cap_cmim w=81.6u l=81.6u
 
 * output device, as the transfer devices
 xto n20 n20 VP VSS sg13_lv_nmos w=20u l=2u ng=2

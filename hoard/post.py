@@ -93,7 +93,8 @@ def race_figures(w, out=None):
     375 main-ring cycles past the hand-over (else 0). winner: 0 tt, 1 sf, 2 fs, -1 for none or several. t_race_ms: first time a
     flag passes half of VL while VL is above 0.05 V. t_handover_ms: last crossing of half the supply by the winner's race
     ring (the last ring to stop when there is no single winner). vl_min_v: least VL from the
-    hand-over to the end.
+    hand-over to the end. With no flag ever latched, flags (0), flags_set_end, winner and
+    race_ring_swing_end_mv are filled in before MeasureError.
     """
     t = w.t
     t_end = float(t[-1])
@@ -106,9 +107,13 @@ def race_figures(w, out=None):
     set_now = _flags_set_at(w, t_end)
     n_set = sum(set_now)
     winner = set_now.index(True) if n_set == 1 else -1
+    out = {} if out is None else out
     flags, vl = _flag_levels(w)
     first = [x for x in _latch_times(w) if x is not None]
     if not first:
+        # no flag at the end is a count of 0; the times need a latch
+        out.update({"flags": 0, "flags_set_end": n_set, "winner": winner,
+                    "race_ring_swing_end_mv": max(swings)})
         raise MeasureError("race: no flag ever passed half of VL (with VL above 0.05 V)")
     t_race = min(first)
     rings = [winner] if winner >= 0 else [0, 1, 2]
@@ -125,7 +130,6 @@ def race_figures(w, out=None):
     after = t >= t_handover
     vl_min = float(np.min(vl[after]))
     counted = n_set if (stopped and margin_cycles >= HANDOVER_CYCLES) else 0
-    out = {} if out is None else out
     out.update({
         "flags": counted,
         "flags_set_end": n_set,

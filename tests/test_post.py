@@ -259,6 +259,19 @@ def test_race_no_flag_raises():
         race_figures(w)
 
 
+def test_race_no_flag_counts_zero_before_raising():
+    # the three rings still run at the end, no flag ever set: flags 0 and the rings' full swing
+    w = race_record({}, {"rt0": None, "rs0": None, "rf0": None})
+    out = {}
+    with pytest.raises(MeasureError, match="no flag"):
+        race_figures(w, out)
+    assert out["flags"] == 0
+    assert out["flags_set_end"] == 0
+    assert out["winner"] == -1
+    assert out["race_ring_swing_end_mv"] == pytest.approx(2e3 * RACE_AMP, rel=0.01)
+    assert "t_race_ms" not in out
+
+
 def test_race_winner_ring_never_ran_raises():
     t = grid(60 * MS, RACE_STEP)
     w = race_record({"qt": 5 * MS}, {"rt0": 20.05 * MS, "rs0": 5.05 * MS, "rf0": 5.05 * MS})

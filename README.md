@@ -28,8 +28,8 @@ VOUT at 40.9 ms. The results below are from the CI run of commit 361421d; every 
                  |        SF, FS on VL ----------------------------+   VL = OR(flag pumps, VP), reservoir
                  +-> main_ring: 13-stage ring of pti_inv <---------- SF, FS
                  |        P, PB (buffered taps)
-                 +-> clk_driver x 20 (one per pump stage) <-------- SF, FS
-                 |        CK1..CK20
+                 +-> clk_driver x 2 (one per clock phase) <--------- SF, FS
+                 |        CK, CKB
                  +-> pump: 20-stage Dickson -> VP (reservoir) -> clamp
                  |        VP -> detector -> EN
                  |        VP, VOUT, EN -> pulse_gen: header + max-selector -> VDDP -> RC-timed ring
@@ -43,7 +43,7 @@ VOUT at 40.9 ms. The results below are from the CI run of commit 361421d; every 
 | main_ring | cells/main_ring.spice | 13-stage ring of pti_inv with two buffered taps P, PB |
 | corner_detect | cells/corner_detect.spice | three race rings, flag pumps, set-only latches on VL, stop switches (each written once as a subcircuit) |
 | core | cells/core.spice | main_ring + corner_detect (the block to be drawn) |
-| clk_driver | cells/clk_driver.spice | two-stage tapered pti_inv driver (k=32, 128), one per pump stage |
+| clk_driver | cells/clk_driver.spice | two-stage tapered pti_inv driver (k=32, 128 per stage driven), one per clock phase |
 | pump | cells/pump.spice | 20-stage Dickson of 10 pF with 20u/2u NMOS transfer devices, 100 pF reservoir |
 | clamp | cells/clamp.spice | shunt clamp on VP |
 | charger | cells/charger.spice | core + drivers + pump + clamp |

@@ -50,8 +50,8 @@ race.
 
 ## Levels
 
-The charger is the front end from the TEG to the pump output. It contains the core, one clock driver per pump
-stage (odd stages on P, even stages on PB), the pump with its reservoir, and the clamp. The race, ring and
+The charger is the front end from the TEG to the pump output. It contains the core, one clock driver per phase
+(CK from P to the odd stages, CKB from PB to the even stages), the pump with its reservoir, and the clamp. The race, ring and
 clamp benches load this level.
 
 | Port | Direction | Carries |
@@ -117,8 +117,7 @@ main_ring is an odd ring of 13 pti_inv cells of k=1 with two buffered taps. P is
 166 degrees apart, which is the nearest to antiphase that a 13-stage ring offers. Each tap has the same
 four-stage buffer (k = 1, 4, 16 and 64, a taper of 4), so both ring nodes carry the same extra load. The first
 buffer stage is k=1 because it must only double a ring node's load. A k=3 first stage made its ring stage much
-slower than the others and skewed the taps. The last stage (k=64) drives the ten clock drivers of its
-phase.
+slower than the others and skewed the taps. The last stage (k=64) drives the clock driver of its phase.
 
 | Port | Direction | Carries |
 |---|---|---|
@@ -203,13 +202,14 @@ the 0.45 V aimed at.
 
 ## Clock drivers
 
-clk_driver is a two-stage tapered pti_inv driver, one per pump stage. The first stage is k=32 and the second
-k=128, a taper of 4, with ks at k/8.
+clk_driver is a two-stage tapered pti_inv driver, one per clock phase, driving the bottom plates of ten
+stages on one clock line. Per stage driven, the first stage is k=32 and the second k=128, a taper of 4,
+with ks at k/8 (k=320 and 1280 for ten stages).
 
 | Port | Direction | Carries |
 |---|---|---|
 | A | in | ring tap P or PB |
-| CK | out | clock of the stage's flying capacitor |
+| CK | out | clock line of its phase's flying capacitors |
 | VDD | in | TEG side |
 | VSS | ground | ground |
 | SF, FS | in | corner flags |
@@ -217,7 +217,11 @@ k=128, a taper of 4, with ks at k/8.
 The driver is sized for the charge a stage passes and for the top plate's parasitic, not for a full swing of
 its flying capacitor. The NMOS transfer devices conduct a little in both phases, so part of the flying
 capacitor's charge moves every cycle, and k=64 left the clock at 80 mV of a 93 mV tap, with VP rising 30%
-more slowly. Ten drivers hang on each tap, the same tap load as the first cut's twelve of k=16.
+more slowly. The driver loads its tap as the first cut's twelve drivers of k=16 did.
+
+A driver for each stage, as in the first cut, gives the same clocks, since every stage of a phase carries
+the same load. One driver a phase has a tenth of the devices, and the benches that hold the charger ran
+about 40% faster (ring bench at tt, 52 s against 92 s, same swing within 0.02 mV).
 
 ## Dickson pump and reservoir
 

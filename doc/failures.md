@@ -182,6 +182,10 @@ transistors is a make target; its result and the budget are in the budget note.
   derivative of a ring node into 1e-18 F counted 14.8 edges in 5 ms at tt where the ring made 62 (gear
   integration of a one-step current pulse). Fix: the benches count rising edges of the saved ring node in
   the control language and stop on a bench node that follows time (a stop on time sets a breakpoint).
+- **The period pre-run never ended at fs_hot.** The race bench's pre-run waited for ring node n0 to pass
+  30% and 70% of VIN, but the uncompensated ring at fs_hot (flags low) never swings above 70%, so the
+  run spent its minutes there (CI run of 361421d). Fix: every bench counts on n0 less n1, over twice
+  VIN, which crosses one half twice a cycle whatever the stages' common level, with stops at 40% and 60%.
 - **A step bound of a twentieth of the ring period stopped the ss_cold runs.** The race and ring benches
   at ss_cold ('timestep too small' at VIN at 2.7 ms, and an aborted ring run) ran with a 110 us bound; a
   fiftieth (44 us) and a hundredth both ran 30 ms through. Fix: every bench bounds the step at a
@@ -190,6 +194,30 @@ transistors is a make target; its result and the budget are in the budget note.
   jumped to 0.3 V in 2 ms (150 V/s) it fired at 0.30 V there (coldstart runs at ss_cold, signoff sim).
   Fix: the detect and release voltages of the fire and coldstart benches come from a 5 V/s ramp from
   0 V (0.95 V at 190 ms, back to 0.3 V at 328 ms).
+- **The fire bench fired from its own preset.** In the CI run of 361421d the macro's EN rose within
+  0.2 us of the TEG step at every corner, during the bench's period pre-run, and ngspice then stopped in
+  the burst at tt, ss_cold and fs_hot. Cause: the detector ramp had been slowed to 5 V/s (190 ms to 0.95 V),
+  but the run that settles the bench's second detector at the preset still lasted 14 ms, so that detector
+  settled at 45 mV and the macro's detector was preset from that state (output high) with VP at 0.6 V.
+  Fix: the settling run ramps the second detector to the preset at 25 V/s over 24 ms and holds it 6 ms,
+  and the deck ends with no figure when that detector's EN is high at the end; the period pre-run stops
+  on EN too. With the fix the fire bench met fire_300_cycles at tt (221 cycles, with the first cut's
+  pulse generator, in a signoff sim).
+- **The time-step pacer crawled wherever the detector sat near its trip.** The pacer of the race,
+  fire and coldstart benches forced a time point every 25 or 50 ns while the detector's comparator output
+  or a buffer was mid-swing with VP above 0.45 V. At ss_cold that output rests mid-rail for hundreds of
+  ring cycles on the way to Vdet, and from the fire bench's preset it rests there from the start, so the
+  race at ss_cold reached its 45 minutes at 0.59 s, the ss_cold cold start was stopped by hand before
+  EN, and the fire bench at ss_cold ran out of its minutes (CI run of 361421d). Fix: the pacer also
+  needs the node to move, faster than 0.1 mV/us for a point every 250 ns and faster than 1 mV/us for
+  the fine rate (slopes from ddt probes). In signoff sims with a first form of it (the fine rate above
+  1 mV/us only) the race at ss_cold met race_start in 5.5 minutes and the ss_cold cold start reached EN
+  at ring cycle 331.
+- **A flag latch's edge stopped the fire bench once the pacer stood still.** With the slope-gated pacer
+  the fire bench at tt stopped at 2.7 ms with 'timestep too small' at the Schottky's inner node, on the
+  regenerative edge of the tt flag (which the level-gated pacer had covered by chance). Fix: the fire and
+  coldstart pacers also run while a corner flag moves faster than 0.1 mV/us; fire then met
+  fire_300_cycles at tt (225.6 cycles).
 
 ## Still open
 
@@ -198,9 +226,16 @@ transistors is a make target; its result and the budget are in the budget note.
   0.124 V in 5.9 ms (no flag latched), fs_hot 0.676 to 0.633 V in 8.3 ms. The diode-connected ladder's
   reverse leakage and the loads on VP outgrow its forward charge at 70 C (first cut).
 - **The start-up at ss_cold** is bound by the stage gain (above); the row stays open.
-- **The fire bench fires from its own preset with the re-planned ladder.** In the CI run of 361421d, at
-  every corner, the macro fired within the first ring cycles after the TEG step from VP at Vdet - 30 mV
-  with the 20 ladder nodes graded linearly from VIN to VP, during the bench's period pre-run, which has no
-  stop on EN; ngspice then stopped in that burst at tt, ss_cold and fs_hot. A linear grade is not the
-  NMOS ladder's loaded state (design review R8 warned of a flat one). To do: take the grade from the pump
-  bench's settled ladder at each corner, and stop the pre-run on EN.
+- **The fire bench stops at quiet moments at 70 C.** At ff_hot and sf_hot the fire bench stops with
+  'timestep too small' at the Schottky's inner node (d.xdut.xpg.xd1.dmain) at 0.47 and 0.87 ms, with
+  EN low, VOUT near 50 mV and every node of the pulse generator steady (a run that saved every node,
+  sf_hot). It stops the same way with the pacer off, with reltol 1e-4 (ff_hot) and at a 0.16 us step.
+  In those runs VP fell from its preset at Vdet - 30 mV (0.71 to 0.48 V at sf_hot, 0.60 to 0.54 V at
+  ff_hot), so the pump does not hold VP there (see the first item) and the row would miss anyway. Cause
+  not found.
+- **A pulse generator of a fifth of the charge a pulse does not run in the macro.** A candidate cell
+  (360u/0.3u switch, rhigh-timed ring; 0.61 to 1.01 pC a pulse at VDDP 0.35 to 0.5 V at tt, on-time
+  6.1 to 11.2 us at tt and ss_cold in its own bench at reltol 1e-4) stops every macro bench at its first
+  turn-off with 'timestep too small' at the Schottky's inner node at the configuration's reltol 1e-3,
+  also with a 10 ns step bound (pulse_gen bench at reltol 1e-3, coldstart and fire at tt). The first
+  cut's generator runs there. The candidate is not in the product.
