@@ -4,6 +4,10 @@
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/charger.spice
 .include $ROOT/benches/parts.spice
+
+* reltol 1e-4: at the configuration's 1e-3 the ss_cold run drifted (VP fell from 1.3 to 0.89 V in 40
+* cycles, where it settles at 1.10 V at 1e-4) and then stopped with 'timestep too small' at VIN
+.option reltol=1e-4
 .param vpre=1.3 vtop=1.4 tteg=0
 xteg vin 0 teg_src tdel={tteg}
 xdut vin 0 vp sf fs charger

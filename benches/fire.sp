@@ -217,17 +217,32 @@ while done < 1
 end
 echo "fire: main run ended at cycle $&cycles"
 
-* on a crossing, run to the 12th rising edge of the switch gate after it
 * After EN: run pulse by pulse to the first crossing of VOUT over VP, for at most 40 rising edges of
 * the switch gate and 3 ms; after a crossing, to the 12th rising edge of the gate (the take-over is
-* scored on the 10 pulses that follow the crossing).
+* scored on the 10 pulses that follow the crossing). EN with no flag over half of VL gives no figure
+* (design review R12), so the burst is not run then.
 let len = length(time)
 let t_guard = time[len-1] + 3m
 let crossed = 0
 if v(dto)[len-1] > 0
   let crossed = 1
 end
+let burst = 0
 if v(xdut.en)[len-1] > 0.3
+  let burst = 1
+  let fl_now = v(xdut.xchg.xcore.xrace.qt)[len-1]
+  if v(xdut.sf)[len-1] > fl_now
+    let fl_now = v(xdut.sf)[len-1]
+  end
+  if v(xdut.fs)[len-1] > fl_now
+    let fl_now = v(xdut.fs)[len-1]
+  end
+  if fl_now < 0.5*v(xdut.xchg.xcore.xrace.vl)[len-1]
+    echo "fire: EN rose before any flag latched; the burst is not run"
+    let burst = 0
+  end
+end
+if burst > 0
   let pulses = 0
   while pulses < 40
     if crossed > 0

@@ -218,6 +218,11 @@ transistors is a make target; its result and the budget are in the budget note.
   regenerative edge of the tt flag (which the level-gated pacer had covered by chance). Fix: the fire and
   coldstart pacers also run while a corner flag moves faster than 0.1 mV/us; fire then met
   fire_300_cycles at tt (225.6 cycles).
+- **The clamp bench drifted at ss_cold once one driver a phase drove the pump.** At the configuration's
+  reltol 1e-3, VP fell from its 1.3 V preset to 0.89 V within 40 ring cycles at 300 mV and the run then
+  stopped with 'timestep too small' at VIN (CI run of 30916b3), where the twenty-driver charger had
+  settled at 1.099 V. The same deck at reltol 1e-4 settles at 1.102 V (ripple 30.6 mV, signoff sim). Fix:
+  the clamp bench runs at reltol 1e-4.
 
 ## Still open
 
@@ -238,4 +243,8 @@ transistors is a make target; its result and the budget are in the budget note.
   6.1 to 11.2 us at tt and ss_cold in its own bench at reltol 1e-4) stops every macro bench at its first
   turn-off with 'timestep too small' at the Schottky's inner node at the configuration's reltol 1e-3,
   also with a 10 ns step bound (pulse_gen bench at reltol 1e-3, coldstart and fire at tt). The first
-  cut's generator runs there. The candidate is not in the product.
+  cut's generator runs there. The candidate is not in the product. At 0.8 V it still draws 2.1 pC at tt
+  and 1.7 pC at ss_cold in its own bench: the switch gate (0.77 pC) and the three rhigh-timed nodes
+  (0.60 pC, each resistor's own 0.24 pF swung once a cycle) already exceed 1.2 pC there. A ring on its own
+  rail near 0.5 V, fed from the gate charge at each turn-off, halved that in a scratch deck with ideal
+  regulator and level shifters (1.03 pC at 0.8 V, tt); it is not built.
