@@ -27,19 +27,21 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
        capacitor; t_on near 2L/R; a switch pulse counts only at 0.5 mA.
      - Benches coldstart (tt) and fire (every corner) run to the 12th switch pulse after VOUT passes
        VP; rows function_typical and takeover_corners.
-     - CI run of 361421d (re-planned charger), coldstart at tt: EN rose at 40.84 ms and the first
-       switch pulse followed at 40.85 ms. Seven pulses (least inductor peak 1.80 mA) took VOUT past VP at
-       40.93 ms, and the 11 pulses that followed ran with EN high, VDDP above VP, and VOUT above the release
-       voltage (0.444 V) and rising to 0.90 V, so take-over holds (row function_typical met, 40.93 ms). The
-       fire bench gives no figure at any corner in that run (pending row fire_300_cycles).
+     - CI run of fd269f8, coldstart at tt: EN rose at 41.40 ms and the first switch pulse followed at
+       41.41 ms. Seven pulses (least inductor peak 1.80 mA) took VOUT past VP at 41.49 ms, and the 11
+       pulses that followed ran with EN high, VDDP above VP, and VOUT above the release voltage (0.444 V),
+       so take-over holds (row function_typical met). The fire bench met takeover_corners at tt (18.23 ms)
+       and gives no figure at the other corners (pending row takeover_corners).
    * - R2
      - The plain ring's on-time moves about 5x with corner and VDDP.
      - high
      - Ring stages timed by poly resistors (half rppd, half rhigh) and MIM capacitors.
      - Bench pulse_gen (``make pulse_gen CORNER=...``), t_on_us at VDDP 0.35, 0.5, 0.8 and 1.2 V.
      - Sim on 67bad41: tt 7.34 to 8.31 us, ff_hot 5.76 to 6.91 us, sf_hot 7.24 to 8.19 us, ss_cold 9.23
-       to 14.6 us. The 14.6 us at 0.35 V and ss_cold is over the 12 us bound (pending row
-       pulse_gen_on_time_ss_cold); fs_hot was not run.
+       to 14.6 us; sim on the tree of fd269f8: tt 7.34 to 8.31 us, ss_cold 9.23 to 14.6 us. The 14.6 us at
+       0.35 V and ss_cold is over the 12 us bound (pending row pulse_gen_on_time_ss_cold); fs_hot was not
+       run. A candidate cell timed by rhigh alone kept 4.4 to 11.4 us at all five corners in its own
+       bench but does not run in the macro benches (doc/failures.md).
    * - R3
      - Flags are lost after the race rings stop, because a latch that follows its flag pump loses the
        flag when the pump leaks back.
@@ -49,10 +51,12 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - Bench race from cold, 380 main-ring cycles past the last race-ring edge (the post script asks
        for 375, 30 ms of the first cut's ring at tt), flags counted only once all three race rings have
        stopped.
-     - CI run of 361421d: at tt the tt flag alone latched at 5.37 ms, the winner stopped at 9.33 ms and
-       the run went on 414 cycles past it (flags = 1); at ff_hot the tt flag latched at 0.40 ms, hand-over
-       0.69 ms, 408 cycles (flags = 1). At sf_hot no flag latched within 900 cycles; at ss_cold the run reached its 45 minutes, and at fs_hot it never left its period pre-run (pending row race_start). VL's least value after the hand-over was 0.180 V at tt
-       and ff_hot, under the 0.35 V that the flags need (pending row vl_min_after_handover).
+     - CI run of fd269f8: the tt flag alone latched at tt (5.43 ms, hand-over 9.50 ms, 410 cycles past it),
+       at ss_cold (156.9 ms, 262.5 ms, 408 cycles) and at ff_hot (0.41 ms, 0.70 ms, 431 cycles), so
+       flags = 1 there. At sf_hot and fs_hot no flag pump reached the set threshold and VP stalled at
+       0.326 and 0.260 V with the race rings still running (flags = 0; pending row race_start). VL's least
+       value after the hand-over was 0.181 V at tt, 0.213 V at ss_cold and 0.179 V at ff_hot, under the
+       0.35 V that the flags need (pending row vl_min_after_handover).
    * - R4
      - The race was only simulated with its latch already powered.
      - high
@@ -88,37 +92,37 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - Nothing on VP before EN but the detector, the clamp, the VL OR and the off header.
      - detect.i_vdet_na and pulse_gen's off current against the pump; bench fire at every corner with
        the real pump.
-     - At tt VP reached Vdet with every real load in place, in the cold start (69.9 ms) and in fire (21.7
-       ms). At the 70 C corners of the CI run of 1f05052 VP fell from Vdet - 30 mV instead (ff_hot 0.707 to
-       0.331 V in 1.3 ms, sf_hot 0.714 to 0.124 V in 5.9 ms, fs_hot 0.676 to 0.633 V in 8.3 ms), so the
-       load on VP exceeds what the pump gives there. Open.
+     - CI run of fd269f8: at tt VP reached Vdet with every real load in place, in the cold start (EN at
+       41.40 ms) and in fire (18.15 ms). At the 70 C corners VP fell from Vdet - 30 mV instead (sf_hot
+       0.713 to 0.477 V in 0.87 ms, ff_hot to 0.54 V in 0.4 ms, fs_hot 0.688 to 0.555 V, back to 0.583 V),
+       so the load on VP exceeds what the pump gives there, as in the first cut. Open.
    * - R8
      - A flat ladder pre-set in the fire bench fires the macro by itself.
      - medium
      - Ladder node k pre-set to VIN + k (VP - VIN) / 24 with each flying capacitor's inner node.
      - Bench fire prints vp_rise_ms, the time of VP's first 30 mV rise.
-     - The graded pre-set is in place. vp_rise_ms was not measured at tt in the CI run of 1f05052, because
-       EN rose before VP had risen 30 mV above its first sample (the bench's detect voltage, read on a 50
-       V/s ramp, sits a little above the macro's trip on the pump's slower rise); at the 70 C corners VP
-       fell.
+     - The graded pre-set is in place. CI run of fd269f8: at tt VP first rose 30 mV at 16.6 ms and EN
+       followed at 18.15 ms (225.6 ring cycles). At ss_cold EN rose at cycle 19 with VP flat: the detector
+       trips below the detect voltage that the 5 V/s ramp reads (0.585 V against 0.608 V in the ss_cold
+       cold start), so the preset at Vdet - 30 mV sits over the trip. At 70 C VP fell (R7).
    * - R9
      - A diode-stack shunt cannot span the clamp window.
      - medium
      - Long-L stack over a Vgs = 0 PMOS pull-down, so the shunt gate follows VP about 1:1.
      - Bench clamp at 300 mV: vp_max_v, vp_ripple_mv, i_leak_800mv_na.
-     - The clamp bench at 300 mV reached its 5 minutes at every corner in the CI runs of 67bad41 and
-       1f05052, so there is no figure (pending rows pump_clamp and clamp_stability). The clamp cell alone
-       against a 3.5 V, 2 Mohm pump model (scratch) held VP at 1.05 to 1.28 V over corners and 0, 27 and 70
-       C, and leaked 0.20 nA at 0.8 V at tt and 3.6 nA at ff 70 C.
+     - CI run of fd269f8 at 300 mV: vp_max_v 1.112 V at tt, 1.102 V at ss_cold, 0.760 V at sf_hot and
+       1.198 V at fs_hot, ripple 15 to 31 mV; at ff_hot ngspice stopped (pending rows pump_clamp and
+       clamp_stability), where the CI run of 30916b3 at reltol 1e-3 gave 0.818 V and 18.0 mV with a leak of
+       3.6 nA at 0.8 V.
    * - R10
      - CI time is likely 35 to 40 minutes.
      - medium
      - Few race runs, mismatch only on the ring and detect benches, runs counted in ring cycles or
        switch pulses.
      - The CI wall time in the README and the minutes of each bench below.
-     - CI run of 1f05052: 3164 s of wall time on 8 cores with three other ngspice runs sharing the machine,
-       and about 390 core-minutes by the runs' logs, over the 30-minute aim and far over what a 2-core
-       machine gives in 120 minutes (pending row ci_time).
+     - CI run of fd269f8: 1947 s of wall time on 8 cores with two or three other ngspice runs sharing the
+       machine, and about 209 core-minutes by the runs' folder times, near the 30-minute aim and over the
+       150 core-minutes that a 2-core machine gives in 120 minutes with margin (pending row ci_time).
    * - R11
      - The start-up model leaves out the load on VP, so the 100 ms row can pass on a start that takes
        about 119 ms at ss_cold.
@@ -136,9 +140,11 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
        figure when EN rises before the last flag latches or before VP has risen 20 mV.
      - Bench fire; pytest cases with a flag latching after EN, VP's rise after EN, and VP flat as with
        the pump's clocks stopped (tests/test_post.py).
-     - CI run of 1f05052: at tt EN rose after the tt flag latched and after VP's 20 mV rise, so the figures
-       stand. The pytest cases (a flag latching after EN, VP rising after EN, VP flat) give no figure, as
-       they must.
+     - CI run of fd269f8: at tt EN rose after the tt flag latched and after VP's 20 mV rise, so the figures
+       stand; at ss_cold EN rose at cycle 19 before any flag, and the bench gave no figure and skipped the
+       burst. The bench's second detector now settles at the preset on a 24 ms ramp (the 14 ms settle on a
+       190 ms ramp had left it at 45 mV and fired the macro at once, doc/failures.md). The pytest cases (a
+       flag latching after EN, VP rising after EN, VP flat) give no figure, as they must.
    * - R13
      - Take-over is scored when VOUT crosses VP, before VOUT can power the pulse generator.
      - high
@@ -146,7 +152,7 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
        falls below the release voltage and ends 0.1 V higher, and VDDP ends above VP.
      - Benches fire and coldstart (the release voltage is measured in the same bench); pytest cases for
        each condition.
-     - CI run of 1f05052: take-over held under the full rule in the cold start and in fire at tt, with 11
+     - CI run of fd269f8: take-over held under the full rule in the cold start and in fire at tt, with 11
        switch pulses after the crossing in each. Each condition has a pytest case that breaks it.
    * - R14
      - The model stops its start-up clock early: EN trips below Vdet and the first switch pulse is not
@@ -162,26 +168,28 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - Cvp set first by the burst, with the pulse generator's charge a pulse near its switch's gate
        charge (the charger re-plan).
      - Bench pulse_gen q_pulse_pc; the first burst in fire and coldstart.
-     - CI run of 361421d, cold start at tt: the seven pulses that took VOUT past VP pulled VP down from
-       0.643 V to 0.445 V, 0.9 mV above the release voltage (0.444 V), about 3 pC a pulse from the 100 pF
-       reservoir. The charge a pulse is still the first cut's, so Cvp is not yet set by the rule and the
-       margin at tt is gone; open (pending row pulse_gen_charge).
+     - CI run of fd269f8, coldstart at tt: the seven pulses that took VOUT past VP left VP at 0.4461 V,
+       1.8 mV above the release voltage (0.4443 V). At ss_cold the burst drained VP from 0.585 to 0.296 V in
+       16 pulses with no take-over. The charge a pulse is still the first cut's (2.49 pC at 0.5 V, tt), so
+       Cvp (Vdet - release) >= 2 n_p q_p does not hold (19 pC against 35 pC at tt); open (pending row
+       pulse_gen_charge, doc/budget.md).
    * - R16
      - Input current at tt is about 2.5 uA once Cvp carries the burst.
      - high
      - One charge budget from the TEG step to EN, split by branch.
      - Bench coldstart iin_mean_ua and the charge from the step to EN of each branch (pump, clock
        drivers, main ring, race, boost path), from an ammeter in each branch's VIN feed.
-     - First cut: 0.469 uA (CI run of 1f05052). Re-planned charger: see the README's results and
-       doc/budget.md.
+     - First cut: 0.469 uA (CI run of 1f05052). Re-planned charger, CI run of fd269f8: 0.550 uA (0.424 uA
+       into the macro's pin, 0.125 uA into the boost path); charge to EN 0.17 nC pump, 15.57 nC clock
+       drivers, 1.02 nC main ring, 0.81 nC race, 5.18 nC boost path.
    * - R17
      - The race cannot finish in 12 ms at ss_cold.
      - high
      - The race runs beside the pump and must latch before VP reaches Vdet - 50 mV.
      - Bench race at every corner; race time against VP's rise.
-     - Sim of the re-planned charger at tt (race bench): the flag latched at 5.37 ms with VP at 0.21 V
-       and the race rings had stopped at 9.33 ms with VP at 0.30 V, while VP reached Vdet - 50 mV (0.587 V)
-       at 28.6 ms. The other corners are in R3's row.
+     - Race bench, CI run of fd269f8: at tt the flag latched at 5.43 ms with VP at 0.21 V and the race rings
+       had stopped at 9.50 ms with VP at 0.31 V, while VP reached Vdet - 50 mV at 29.0 ms; at ss_cold 156.9
+       ms (VP 0.22 V) and 262.5 ms (0.33 V) against 0.520 s. The other corners are in R3's row.
    * - R18
      - At 150 mV the pump outruns the detector at ss_cold.
      - medium
@@ -194,28 +202,29 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - high
      - Fire and coldstart end at the 12th switch pulse after VOUT passes VP; the 15 ms persistence is a
        make target at tt and ss_cold.
-     - Benches fire and coldstart; the make target is not built (pending row takeover_persistence).
-     - Fire and coldstart end at the 12th rising edge of the switch gate after VOUT passes VP (CI run of
-       1f05052: the cold start ended at 70.11 ms).
+     - Benches fire and coldstart; make persistence (the fire bench held 15 ms past the crossing).
+     - Fire and coldstart end at the 12th rising edge of the switch gate after VOUT passes VP. make
+       persistence at tt on the tree of fd269f8 held the take-over for 20 pulses (VOUT to 1.14 V), then EN fell at
+       18.476 ms and ngspice stopped 4 us later, so the 15 ms are not shown (pending row
+       takeover_persistence).
    * - R20
      - Bench lengths fixed in milliseconds fit no corner but one.
      - high
      - Every run's length counted in ring cycles or switch pulses.
      - The minutes of each bench at every corner, below.
-     - Every bench now measures the main ring's period over its first cycles and runs in steps of tens of
-       ring cycles, counted from the saved ring node: ring to a latched flag and 40 cycles more (cap
-       300), race to 380 cycles past the last race-ring edge (cap 900), clamp until VP settles (cap 100),
+     - Every bench measures the main ring's period over its first cycles (on n0 less n1, which crosses
+       one half whatever the stages' common level) and runs in steps of tens of ring cycles, counted from
+       the saved ring node: ring to a latched flag and 40 cycles more (cap 200), race to 380 cycles past
+       the last race-ring edge (cap 900, or a stalled VP with no flag), clamp until VP settles (cap 100),
        fire to 330 cycles or EN, coldstart to EN (cap 4000); after EN, fire and coldstart count switch
-       pulses. Sims of the re-planned charger: ring at tt 12.3 kHz, 88 cycles in 2.1 min; ss_cold 0.46
-       kHz, 113 cycles; ff_hot 264 kHz, 89 cycles; clamp at tt and 300 mV 1.30 MHz, 102 cycles in 12
-       min. Whole-CI minutes are in the README (pending row ci_time).
+       pulses. Every run of the CI run of fd269f8 ended within its minutes; those with no figure stopped on
+       an ngspice error or on the bench's own rule (pending list). The minutes are below.
 
 Minutes of each bench
 ---------------------
 
-The wall time of each run in the CI run of 361421d (re-planned charger), from its deck's writing to its
-last file, with up to four other ngspice runs sharing the 8 cores for its first 50 minutes. A run that reached its minutes
-is marked so.
+The wall time of each run in the CI run of fd269f8, from its deck's writing to its last file, with two or
+three other ngspice runs sharing the 8 cores. No run reached its minutes.
 
 .. list-table::
    :header-rows: 1
@@ -227,30 +236,31 @@ is marked so.
    * - coldstart
      - 90
      - 1 (tt)
-     - 38.8 min
+     - 24.3 min
    * - fire
      - 60
      - 5
-     - tt 25.9 min, ss_cold 57.5, fs_hot 36.3, ff_hot 26.8, sf_hot 25.4; no figure at any corner (pending
-       row fire_300_cycles)
+     - tt 15.8 min, fs_hot 16.3 (no EN in 330 cycles), ss_cold 5.0 (EN before a flag), ff_hot 4.8 and
+       sf_hot 3.5 (ngspice stopped)
    * - race
      - 45
      - 5
-     - tt 14.2 min, ff_hot 13.2, sf_hot 27.4 (no flag); ss_cold and fs_hot reached their minutes
+     - tt 6.9 min, ss_cold 8.7, ff_hot 7.1, sf_hot 15.8 and fs_hot 10.0 (no flag, VP stalled)
    * - ring
      - 20
      - 25 (5 corners, 20 samples)
-     - tt 2.9 min, ss_cold 6.2, ff_hot 2.8, fs_hot 4.3, sf_hot 18.8 (no flag latched, 300 cycles); the 20
-       samples 2.2 to 3.1 min each
+     - tt 1.4 min, ss_cold 3.2, ff_hot 1.2, fs_hot 1.1, sf_hot 6.2 (no flag latched, 200 cycles); the 20
+       samples 0.7 to 1.5 min each
    * - detect
      - 3
      - 35 (5 corners at 0, 27 and 70 C, 20 samples)
-     - at most 0.5 min each
+     - at most 0.3 min each
    * - clamp
      - 20
      - 5 (at 0.3 V)
-     - tt 7.9 min, ss_cold 9.7, sf_hot and fs_hot under 15; ff_hot reached its minutes
+     - tt 7.3 min, ss_cold 8.5, ff_hot 9.1 (ngspice stopped), sf_hot 13.4, fs_hot 6.6
    * - pump, pulse_gen
      - 60, 10
      - not run by signoff (no row uses them)
-     - pump about 22 min at tt and 26 at ss_cold (signoff sim, two loads of 400 cycles each)
+     - pump about 22 min at tt and 26 at ss_cold (signoff sim of 361421d, two loads of 400 cycles each);
+       pulse_gen about 10 min a corner

@@ -10,15 +10,17 @@ generator that drives the boost switch, which takes its own supply from the boos
 the pump's.
 
 Status: the charger has been re-planned for start-up at the slow corner: a 20-stage Dickson ladder of
-long-channel NMOS transfer devices, clock drivers of k=32/128 and a 100 pF reservoir, with every bench's
-length counted in ring cycles or switch pulses. The start-up at ss_cold still misses its row by a wide
-margin: VP had reached 0.56 V of a 0.57 to 0.61 V detect voltage after 296 ring cycles there, 0.64 s at the
-0.46 kHz ring, against 100 ms. doc/budget.md gives the budget and the term that binds, and doc/failures.md
-the three attempts. At tt the macro starts from cold, fires at 40.8 ms and hands the pulse generator to
-VOUT at 40.9 ms. The results below are from the CI run of commit 361421d; every open item is listed in
-`signoff/pending`, which `make test` prints. The drawn core and the Verilog-A model are the next steps.
+long-channel NMOS transfer devices, one clock driver per phase and a 100 pF reservoir, with every bench's
+length counted in ring cycles or switch pulses. At tt the macro starts from cold, fires at 41.4 ms and hands
+the pulse generator to VOUT at 41.5 ms, drawing 0.55 uA from the TEG. The start-up at ss_cold misses its
+rows by a wide margin: at 100 mV the first switch pulse comes at 0.72 s (331 cycles of the 0.46 kHz ring)
+against 100 ms, and the burst does not wake the boost; doc/budget.md gives the budget and the term that
+binds, and doc/failures.md the three attempts. At 70 C the pump does not hold VP near the detect voltage,
+and the sf and fs races do not latch. The results below are from the CI run of commit fd269f8; every open
+item is listed in `signoff/pending`, which `make test` prints. The drawn core and the Verilog-A model are
+the next steps.
 
-![First burst of the cold start at tt (CI run of 361421d, schematic)](doc/coldstart_burst_tt.png)
+![First burst of the cold start at tt (CI run of fd269f8, schematic)](doc/coldstart_burst_tt.png)
 
 ## Block diagram
 
@@ -54,27 +56,28 @@ VOUT at 40.9 ms. The results below are from the CI run of commit 361421d; every 
 ## Results
 
 The table that `signoff run` left (build/signoff/hoard_ember/spec/table.md) after the whole of `.ci/run` in a
-fresh clone of commit 361421d (2026-12-21, this machine, 8 cores, empty HOME). Every figure is from the
+fresh clone of commit fd269f8 (2026-12-21, this machine, 8 cores, empty HOME). Every figure is from the
 schematic (transistors, kit PSP models, estimated wire loads); nothing is drawn and the model is not built.
-Verdict: SIGNOFF OPEN (exit 0), every miss on the pending list. A row shows a figure only when every corner gives one;
-the per-corner figures and the reasons for the rows "not measured" are in `signoff/pending`: the fire bench
-fires from its own preset at every corner, the ring and clamp benches run past their minutes at sf_hot and at
-70 C and 300 mV, and the model is not built.
+Verdict: SIGNOFF OPEN (exit 0), every miss on the pending list. A row shows a figure only when every corner
+gives one; the per-corner figures and the reasons for the rows "not measured" are in `signoff/pending`. The
+fire bench meets its rows at tt only: at ss_cold EN rises before any flag latches, at ff_hot and sf_hot
+ngspice stops while VP falls from its preset, and at fs_hot VP never climbs back to the detect voltage. The
+clamp bench gives no figure at ff_hot (ngspice stops), and the model is not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Main-ring cycles from TEG step to first switch pulse, 100 mV, pump output started at Vdet - 30 mV (transistors, core extracted once drawn) | at most 300 |  | cycles |  |  |  | not measured |
-| Cold start to take-over (VOUT feeds the pulse generator), 100 mV, every node from 0 V (transistors) | at most 100 | 40.931 | ms | tt | 40.931 | 40.931 | met on the schematic |
+| Cold start to take-over (VOUT feeds the pulse generator), 100 mV, every node from 0 V (transistors) | at most 100 | 41.486 | ms | tt | 41.486 | 41.486 | met on the schematic |
 | The first burst wakes the boost: VOUT passes VP before the detector releases, from Vdet - 30 mV (transistors, every corner) | at least 1 |  | flag |  |  |  | not measured |
-| Main-ring swing at 100 mV, drivers and pump attached (transistors) | at least 80 |  | mV |  |  |  | not measured |
-| Main-ring swing at 100 mV, 20 mismatch samples at typical (transistors) | at least 80 | 91.533 | mV | tt sample 15 | 91.533 | 94.395 | met on the schematic |
-| Corner flags latched from cold, once the three race rings have stopped and the flag rail is handed over (transistors) | at least 1, at most 1 |  | flags |  |  |  | not measured |
+| Main-ring swing at 100 mV, drivers and pump attached (transistors) | at least 80 | 79.872 | mV | sf_hot | 79.872 | 96.971 | missed on the schematic |
+| Main-ring swing at 100 mV, 20 mismatch samples at typical (transistors) | at least 80 | 91.538 | mV | tt sample 15 | 91.538 | 94.326 | met on the schematic |
+| Corner flags latched from cold, once the three race rings have stopped and the flag rail is handed over (transistors) | at least 1, at most 1 | 0 | flags | sf_hot | 0 | 1 | missed on the schematic |
 | Detect voltage, first enable on a ramp from 0 V, 0 to 70 C (transistors) | at least 0.5, at most 0.8 | 0.74392 | V | sf_hot temp=70 | 0.56597 | 0.74392 | met on the schematic |
 | Detect voltage, 20 mismatch samples at typical (transistors) | at least 0.5, at most 0.8 | 0.63236 | V | tt sample 8 | 0.63236 | 0.65543 | met on the schematic |
 | Detector supply current, core and buffers, input at 0.4 V (transistors) | at most 5 | 0.79912 | nA | ff_hot | 0.79912 | 0.79912 | met on the schematic |
 | Highest pump output at 300 mV input (transistors) | at most 1.3 |  | V |  |  |  | not measured |
 | Pump-output ripple over the last 20 main-ring periods at 300 mV input: the clamp loop settles (transistors) | at most 50 |  | mV |  |  |  | not measured |
-| Mean input current from TEG step to detection, 100 mV (transistors) | at most 1 | 0.5512 | uA | tt | 0.5512 | 0.5512 | met on the schematic |
+| Mean input current from TEG step to detection, 100 mV (transistors) | at most 1 | 0.54958 | uA | tt | 0.54958 | 0.54958 | met on the schematic |
 | Start-up time, TEG step to first switch pulse, 150 mV (model, extracted-core parameters) | at most 20 |  | ms |  |  |  | not measured |
 | Start-up time, TEG step to first switch pulse, 100 mV (model, extracted-core parameters) | at most 100 |  | ms |  |  |  | not measured |
 | Pump charging current at 0.4 V output, 100 mV input: model against transistors | at most 20 |  | % |  |  |  | not measured |
@@ -102,19 +105,19 @@ On a fresh machine with the tools above, from the repository's root:
 - `make test` — the tests: pytest on the measurement package, then `signoff run signoff/hoard_ember.toml`, then
   the pending list. `.ci/run` installs what the project uses and runs this.
 
-While designing, `make sim BENCH=ring CORNER=tt` runs one bench at one corner; `make pulse_gen` and
+`make persistence CORNER=tt` runs the fire bench on for 15 ms past the take-over, which must hold that long
+(outside CI). While designing, `make sim BENCH=ring CORNER=tt` runs one bench at one corner; `make pulse_gen` and
 `make sim BENCH=pump` run the pulse generator's and the pump's own benches (no row uses them, so `signoff
 run` does not). The pump bench gives the pump's output current at two loads, its Thevenin source and the
 load on VP; doc/budget.md uses it.
 
-`.ci/run` took 4711 s (78.5 min) of wall time in that fresh clone on this 8-core machine, with empty
-HOME, with up to four other ngspice runs sharing the machine for its first 50 minutes. The runs took about
-520 core-minutes by their folders' times, with the runs that reached their minutes counted at their
-limits: fire 172 (no figure at any corner), race 145 (ss_cold and fs_hot reached their 45 minutes), ring
-84 (49 in the 20 mismatch samples, 20 at sf_hot, which reached its minutes without a flag), clamp about 53
-(ff_hot reached its 20 minutes), coldstart 39, detect 11. That is well over the 150 core-minutes that a
-2-core machine can give in 120 minutes, so on such a machine CI would not finish in time; it is an open
-item (`ci_time` in `signoff/pending`).
+`.ci/run` took 1947 s (32.5 min) of wall time in that fresh clone on this 8-core machine, with empty
+HOME, with two or three other ngspice runs sharing the machine. The runs took about 209 core-minutes by
+their folders' times, and none reached its minutes: race 48.5 (sf_hot and fs_hot run until VP stalls with
+no flag), fire 45.4, clamp 44.9, ring 35.7 (22.6 in the 20 mismatch samples), coldstart 24.3, detect 9.7.
+That is near the 30-minute aim on 8 cores, but over the 150 core-minutes that keep a 2-core machine
+safely inside 120 minutes; it is an open item (`ci_time` in `signoff/pending`), and no 2-core machine was
+tried.
 
 ## Layout of the repository
 

@@ -7,33 +7,34 @@ note gives the figures of the re-planned charger at both corners, the prediction
 from them, and the term that binds. Every figure is from the schematic (transistors, kit PSP models,
 estimated wire loads). "Sim" is `signoff sim` of one bench at one corner on the tree of commit 30916b3
 (one clock driver a phase), "sim of 361421d" one on that commit's tree (a driver a stage, the same
-clocks), and "CI run" the whole of `.ci/run` named in the README.
+clocks), and "CI run" the whole of `.ci/run` in a fresh clone of fd269f8 (the same cells as 30916b3).
+The make targets ran on the tree of 30916b3.
 
 ## Figures
 
 | Figure | tt (27 C) | ss_cold (0 C) | Run |
 |---|---|---|---|
-| Main-ring frequency f with drivers, pump and race attached | 12.40 kHz | 0.459 kHz | sim ring |
-| Main-ring swing, least node after the race | 93.5 mV | 97.0 mV | sim ring |
+| Main-ring frequency f with drivers, pump and race attached | 12.40 kHz | 0.459 kHz | CI run ring |
+| Main-ring swing, least node after the race | 93.5 mV | 97.0 mV | CI run ring |
 | Spread S of the ring frequency | 27.0 | | |
 | Pump output current into 0.3 V and 0.5 V | 3.99 nA, 2.33 nA | 0.181 nA, 0.123 nA | sim pump of 361421d |
 | Stage gain g at those loads, (V(n20) - VIN) / 20 | 10.9 mV, 21.1 mV | 10.5 mV, 20.8 mV | sim pump of 361421d |
 | Thevenin source of the two loads: Voc, R_out | 0.781 V, 120 Mohm | 0.925 V, 3450 Mohm | sim pump of 361421d |
 | Stage gain at no load, (Voc - VIN) / 20 | 34.1 mV | 41.2 mV | sim pump of 361421d |
 | N / (f C) for N = 20, C = 10 pF | 161 Mohm | 4360 Mohm | |
-| Detect voltage Vdet on the 5 V/s ramp; VP at EN in the cold start | 0.637 V; 0.636 V | 0.608 V; 0.585 V | sim coldstart; make coldstart CORNER=ss_cold |
+| Detect voltage Vdet on the 5 V/s ramp; VP at EN in the cold start | 0.637 V; 0.642 V | 0.608 V; 0.585 V | CI run coldstart; make coldstart CORNER=ss_cold |
 | Release voltage | 0.444 V | 0.383 V | the same runs |
 | VP load I_L at Vdet - 30 mV (detector, off pulse generator, flag-rail OR) | 0.58 nA | 0.052 nA | sim pump of 361421d (load ramp) |
 | Reservoir Cvp, flying capacitors C | 100 pF, 10 pF | 100 pF, 10 pF | cell |
-| Race: flag latched (VP then), race rings stopped (VP then) | 5.43 ms (0.207 V), 9.50 ms (0.306 V) | 156.9 ms (0.224 V), 262.5 ms (0.327 V) | sim race |
-| VP reaches Vdet - 50 mV | 29.0 ms | 0.520 s | sim race |
-| n_VP predicted with the measured R_out | 557 cycles | 405 cycles | below |
-| n_VP predicted with R = N / (f C) | 864 cycles | 606 cycles | below |
-| n_VP simulated (ring cycles from the step to EN) | 516 (EN at 41.52 ms) | 331 (EN at 721.5 ms) | sim coldstart; make coldstart CORNER=ss_cold |
-| Time to the first switch pulse | 41.53 ms | 721.5 ms | the same runs |
-| Charge from the TEG, step to EN: pump, clock drivers, main ring, race, boost path | 0.17, 15.60, 1.02, 0.82, 5.19 nC (22.8 nC, 0.549 uA mean) | 0.15, 9.60, 0.55, 0.50, 14.59 nC (25.4 nC, 0.035 uA mean) | the same runs |
+| Race: flag latched (VP then), race rings stopped (VP then) | 5.43 ms (0.207 V), 9.50 ms (0.306 V) | 156.9 ms (0.224 V), 262.5 ms (0.327 V) | CI run race |
+| VP reaches Vdet - 50 mV | 29.0 ms | 0.520 s | CI run race |
+| n_VP predicted with the measured R_out | 577 cycles | 405 cycles | below |
+| n_VP predicted with R = N / (f C) | 905 cycles | 606 cycles | below |
+| n_VP simulated (ring cycles from the step to EN) | 516 (EN at 41.40 ms) | 331 (EN at 721.5 ms) | CI run coldstart; make coldstart CORNER=ss_cold |
+| Time to the first switch pulse | 41.41 ms | 721.5 ms | the same runs |
+| Charge from the TEG, step to EN: pump, clock drivers, main ring, race, boost path | 0.17, 15.57, 1.02, 0.81, 5.18 nC (22.75 nC, 0.550 uA mean) | 0.15, 9.60, 0.55, 0.50, 14.59 nC (25.4 nC, 0.035 uA mean) | the same runs |
 | Charge a pulse q_p at VDDP 0.35, 0.5 and 0.8 V (first cut's generator) | 1.49, 2.49, 6.64 pC | 1.48, 2.12, 4.64 pC | sim pulse_gen |
-| Burst: pulses from EN to VOUT over VP (n_p); VP then | 7; 0.4456 V | no crossing: 16 pulses, VP 0.585 to 0.296 V, VOUT 0.214 V when ngspice stopped | sim coldstart; make coldstart CORNER=ss_cold |
+| Burst: pulses from EN to VOUT over VP (n_p); VP then | 7; 0.4461 V | no crossing: 16 pulses, VP 0.585 to 0.296 V, VOUT 0.214 V when ngspice stopped | CI run coldstart; make coldstart CORNER=ss_cold |
 
 The load on VP is small at both corners: at tt 0.44 nA at 0.45 V rising to 0.74 nA at 0.70 V, at ss_cold
 0.049 to 0.073 nA over the same span, against 2.3 nA and 0.12 nA that the pump delivers into 0.5 V.
@@ -46,8 +47,8 @@ ladder from 0 V to Vdet with the load I_L on VP takes
     n_VP = R f (Cvp + N C / 3) ln((Voc - R I_L) / (Voc - R I_L - Vdet))
 
 ring cycles, with Vdet the level at which EN rose in the cold start; with R = N / (f C) the first factor
-is the plan's N (Cvp / C + N / 3), 333 cycles here. With the measured R_out the prediction lies 8% over
-the simulated count at tt and 22% over at ss_cold. With R = N / (f C) it is 67% and 83% over: the missing
+is the plan's N (Cvp / C + N / 3), 333 cycles here. With the measured R_out the prediction lies 12% over
+the simulated count at tt and 22% over at ss_cold. With R = N / (f C) it is 75% and 83% over: the missing
 term is the ladder's output resistance, which the pump bench measures 26% (tt) and 21% (ss_cold) under
 N / (f C).
 
@@ -68,7 +69,7 @@ moved the count by less than a factor of two. A gate-boosted ladder would break 
 clock needs a rail above VIN, which a charge pump made of VIN-level switches did not give.
 
 The ring's speed is not a free lever either: everything before EN scales with the ring, and S = 27
-between tt and ss_cold. At tt the 516 cycles take 41.5 ms and draw 22.8 nC from the TEG (0.549 uA, the
+between tt and ss_cold. At tt the 516 cycles take 41.4 ms and draw 22.75 nC from the TEG (0.550 uA, the
 input-current row's figure). The clock drivers take 15.6 nC of it, about 31 pC a cycle; the ladder's
 transferred charge, which they carry once a stage, accounts for about 3 nC of that. The pump's own feed
 from VIN carries 0.17 nC, the boost path (inductor, Schottky, load) 5.2 nC, the main ring 1.0 nC and the
@@ -80,8 +81,8 @@ about ten times, so the drivers' charge a cycle is what a faster start has to cu
 The reservoir must carry the burst: Cvp (Vdet - release) >= 2 n_p q_p, with n_p the pulses that lift
 cout to the release voltage plus the selector's drop. With the first cut's pulse generator this does
 not hold. At tt, Cvp (Vdet - release) is 100 pF x 0.19 V = 19 pC, while 7 pulses of 2.5 pC ask for
-35 pC, and the cold start's crossing came with VP 1.3 mV above release (sim coldstart: VP 0.4456 V,
-release 0.444 V). At ss_cold the burst took VP from 0.585 V down to 0.296 V in 16 pulses, under the
+35 pC, and the cold start's crossing came with VP 1.8 mV above release (CI run coldstart: VP 0.4461 V,
+release 0.4443 V). At ss_cold the burst took VP from 0.585 V down to 0.296 V in 16 pulses, under the
 0.383 V release, while VOUT rose only to 0.214 V, and ngspice stopped there with no take-over. The
 pulse generator's charge a pulse (R15) is the term to cut; a candidate of a fifth of the charge did not
 run in the macro benches (failure notes, "Still open").

@@ -28,13 +28,16 @@ How cells and benches are written in hoard-ember, and the traps of the kit met h
   and a first step that fails Newton ends the run, because ngspice retries from the diverged iterate and
   the kit's PSP models never recover (doc/failures.md).
 - A deck with the boost adds the time-step pacer of the fire and coldstart benches: an XSPICE oscillator
-  reading the detector's comparator node forces a time point every 25 ns once the detector trips. A deck in
-  which VP only passes the detect voltage (race) paces while the detector's nodes are mid-swing. Such a
-  deck sets `xtrtol=7`, since ngspice otherwise drops trtol to 1 for the whole run.
+  forces a time point every 25 ns while EN is up and while a detector node or a corner flag moves fast
+  (over 1 mV/us, slopes from ddt probes), and every 250 ns while one moves over 0.1 mV/us. A deck in
+  which VP only passes the detect voltage (race) paces on the detector's nodes alone. A pacer on a node's
+  level, without its slope, crawls wherever the detector rests mid-rail. Such a deck sets `xtrtol=7`,
+  since ngspice otherwise drops trtol to 1 for the whole run.
 - Runs end on a condition or a count (`stop when`, ring cycles, switch pulses), never on a fixed time
   that fits one corner only. A deck first measures the main ring's period over its first cycles (stops on
-  the normalised ring node n0n), bounds the step at a twentieth of it and at 40 us, then runs in steps of
-  tens of cycles, counting rising edges of the saved n0 in the control language; it stops on a bench node
+  n0n, ring node n0 less n1 over twice VIN, about 0.5, which crosses 0.5 twice a cycle whatever the
+  stages' common level), bounds the step at a twentieth of it and at 40 us, then runs in steps of
+  tens of cycles, counting rising edges of the saved n0n in the control language; it stops on a bench node
   tclk that follows time, because a stop on time itself sets a breakpoint. A vector made by `let` before a
   tran lives in that run's plot, so a value carried to a later run goes through `set NAME = "$&vector"`.
 - One thread per ngspice run (`set num_threads=1`); only the vectors a bench needs are saved.

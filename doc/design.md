@@ -233,7 +233,7 @@ pump is a 20-stage Dickson ladder of 10 pF MIM capacitors from the TEG side to V
 | VDD | in | TEG side |
 | VP | out | pump output and reservoir |
 | VSS | ground | ground |
-| CK1 to CK20 | in | stage clocks, odd stages on the P phase, even stages on PB |
+| CK, CKB | in | clock lines, CK to the odd stages (P phase), CKB to the even stages (PB) |
 
 Each transfer device is an NMOS of 20 um by 2 um, diode-connected from the node below (gate and drain on
 the upstream node, bulk on VSS), so a reverse-biased device sits at Vgs = 0. A 2 um NMOS sits near the

@@ -248,3 +248,9 @@ transistors is a make target; its result and the budget are in the budget note.
   (0.60 pC, each resistor's own 0.24 pF swung once a cycle) already exceed 1.2 pC there. A ring on its own
   rail near 0.5 V, fed from the gate charge at each turn-off, halved that in a scratch deck with ideal
   regulator and level shifters (1.03 pC at 0.8 V, tt); it is not built.
+- **The take-over does not yet persist for 15 ms.** make persistence at tt (fire bench held 15 ms past the
+  crossing, the tree of fd269f8) took VOUT past VP at 18.23 ms and ran 20 switch pulses with VOUT rising to
+  1.14 V, but EN fell at 18.476 ms with VP at 0.443 V, about the release voltage, and ngspice stopped 4 us
+  later ('timestep too small' at the Schottky's inner node). The burst leaves VP at the release voltage and
+  the detector still reads VP, so it can release while VOUT is high; that cause is read from the run, not
+  tested. Not fixed.
