@@ -41,11 +41,12 @@ set wr_singlescale
 set wr_vecnames
 
 * The clamp's leak at 0.8 V first, with the TEG held off: that clamp is not clocked, and its nodes
-* settle in milliseconds whatever the ring's speed.
+* settle in milliseconds whatever the ring's speed. A 20 us step bound stopped this run at ff_hot at
+* 2.6 ms ('timestep too small' at VIN); 5 us runs through.
 alterparam tteg=1
 reset
 save i(vilk)
-tran 1n 4m 0 20u uic
+tran 1n 4m 0 5u uic
 meas tran ilk avg i(vilk) from=3m to=4m
 let i_leak_800mv_na = ilk*1e9
 echo "i_leak_800mv_na = $&i_leak_800mv_na"

@@ -223,6 +223,9 @@ transistors is a make target; its result and the budget are in the budget note.
   stopped with 'timestep too small' at VIN (CI run of 30916b3), where the twenty-driver charger had
   settled at 1.099 V. The same deck at reltol 1e-4 settles at 1.102 V (ripple 30.6 mV, signoff sim). Fix:
   the clamp bench runs at reltol 1e-4.
+- **The clamp bench's leak run stopped at ff_hot at reltol 1e-4** ('timestep too small' at VIN at 2.6 ms
+  with the TEG off, CI run of fd269f8), so that corner gave no figure. Fix: that run bounds its step at
+  5 us instead of 20 us; the leak is 3.59 nA at 0.8 V as before.
 
 ## Still open
 
@@ -254,3 +257,11 @@ transistors is a make target; its result and the budget are in the budget note.
   later ('timestep too small' at the Schottky's inner node). The burst leaves VP at the release voltage and
   the detector still reads VP, so it can release while VOUT is high; that cause is read from the run, not
   tested. Not fixed.
+- **The fire bench's preset sits only 7 mV under the detector's trip at ss_cold.** Read on the bench's
+  5 V/s ramp, the ss_cold detector gives 0.608 V, but EN rose at 0.585 V on the pump's slow rise in the
+  cold start, so from the preset at Vdet - 30 mV EN rose at cycle 19, before any flag latched (CI run of
+  fd269f8). A 0.5 V/s ramp reads 0.586 V at ss_cold and 0.641 V at tt (signoff sim), but it did not help:
+  EN at ss_cold still rose before a flag, at cycle 33, since from 30 mV under the trip the pump gets there
+  faster than the race at ss_cold latches; and its release voltage at tt, 0.4475 V against 0.4443 V on
+  the 5 V/s ramp, put the crossing's VOUT (0.4454 V) under release, so take-over failed its rule at tt.
+  The burst has no margin there (design review R15). Not changed: the bench keeps the 5 V/s ramp.
