@@ -50,7 +50,8 @@ xc20 n20 CKB cap_cmim w=81.6u l=81.6u
 
 * output device, as the transfer devices
 xto n20 n20 VP VSS sg13_lv_nmos w=20u l=2u ng=2
-* Cvp 100 pF, set by the burst: Cvp (Vdet - release) >= 2 n_p q_p
+* Cvp 100 pF carries the first burst at tt with about 2 mV over release. The rule Cvp (Vdet - release)
+* >= 2 n_p q_p asks for about 180 pF with the present pulse generator (7 pulses of 2.5 pC).
 * A bench preset of VP must also name Cvp's inner node (xcvp.1). cap_cmim has 55 mohm before its plate,
 * so a preset of the outer node alone leaves the capacitor empty. The same holds for the flying capacitors.
 xcvp VP VSS cap_cmim w=258.2u l=258.2u
