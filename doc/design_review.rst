@@ -27,7 +27,7 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
        capacitor; t_on near 2L/R; a switch pulse counts only at 0.5 mA.
      - Benches coldstart (tt) and fire (every corner) run to the 12th switch pulse after VOUT passes
        VP; rows function_typical and takeover_corners.
-     - CI run of fd269f8, coldstart at tt: EN rose at 41.40 ms and the first switch pulse followed at
+     - CI run of ee5cd9c, coldstart at tt: EN rose at 41.40 ms and the first switch pulse followed at
        41.41 ms. Seven pulses (least inductor peak 1.80 mA) took VOUT past VP at 41.49 ms, and the 11
        pulses that followed ran with EN high, VDDP above VP, and VOUT above the release voltage (0.444 V),
        so take-over holds (row function_typical met). The fire bench met takeover_corners at tt (18.23 ms)
@@ -51,7 +51,7 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - Bench race from cold, 380 main-ring cycles past the last race-ring edge (the post script asks
        for 375, 30 ms of the first cut's ring at tt), flags counted only once all three race rings have
        stopped.
-     - CI run of fd269f8: the tt flag alone latched at tt (5.43 ms, hand-over 9.50 ms, 410 cycles past it),
+     - CI run of ee5cd9c: the tt flag alone latched at tt (5.43 ms, hand-over 9.50 ms, 410 cycles past it),
        at ss_cold (156.9 ms, 262.5 ms, 408 cycles) and at ff_hot (0.41 ms, 0.70 ms, 431 cycles), so
        flags = 1 there. At sf_hot and fs_hot no flag pump reached the set threshold and VP stalled at
        0.326 and 0.260 V with the race rings still running (flags = 0; pending row race_start). VL's least
@@ -92,7 +92,7 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - Nothing on VP before EN but the detector, the clamp, the VL OR and the off header.
      - detect.i_vdet_na and pulse_gen's off current against the pump; bench fire at every corner with
        the real pump.
-     - CI run of fd269f8: at tt VP reached Vdet with every real load in place, in the cold start (EN at
+     - CI run of ee5cd9c: at tt VP reached Vdet with every real load in place, in the cold start (EN at
        41.40 ms) and in fire (18.15 ms). At the 70 C corners VP fell from Vdet - 30 mV instead (sf_hot
        0.713 to 0.477 V in 0.87 ms, ff_hot to 0.54 V in 0.4 ms, fs_hot 0.688 to 0.555 V, back to 0.583 V),
        so the load on VP exceeds what the pump gives there, as in the first cut. Open.
@@ -101,7 +101,7 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - medium
      - Ladder node k pre-set to VIN + k (VP - VIN) / 24 with each flying capacitor's inner node.
      - Bench fire prints vp_rise_ms, the time of VP's first 30 mV rise.
-     - The graded pre-set is in place. CI run of fd269f8: at tt VP first rose 30 mV at 16.6 ms and EN
+     - The graded pre-set is in place. CI run of ee5cd9c: at tt VP first rose 30 mV at 16.6 ms and EN
        followed at 18.15 ms (225.6 ring cycles). At ss_cold EN rose at cycle 19 with VP flat: the detector
        trips below the detect voltage that the 5 V/s ramp reads (0.585 V against 0.608 V in the ss_cold
        cold start), so the preset at Vdet - 30 mV sits over the trip. At 70 C VP fell (R7).
@@ -110,19 +110,18 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - medium
      - Long-L stack over a Vgs = 0 PMOS pull-down, so the shunt gate follows VP about 1:1.
      - Bench clamp at 300 mV: vp_max_v, vp_ripple_mv, i_leak_800mv_na.
-     - CI run of fd269f8 at 300 mV: vp_max_v 1.112 V at tt, 1.102 V at ss_cold, 0.760 V at sf_hot and
-       1.198 V at fs_hot, ripple 15 to 31 mV; at ff_hot ngspice stopped (pending rows pump_clamp and
-       clamp_stability), where the CI run of 30916b3 at reltol 1e-3 gave 0.818 V and 18.0 mV with a leak of
-       3.6 nA at 0.8 V.
+     - CI run of ee5cd9c at 300 mV: vp_max_v 1.112 V at tt, 1.102 V at ss_cold, 0.816 V at ff_hot, 0.760 V
+       at sf_hot and 1.198 V at fs_hot, ripple 15 to 31 mV (rows pump_clamp and clamp_stability met); the
+       clamp leaks 3.59 nA at 0.8 V at ff_hot.
    * - R10
      - CI time is likely 35 to 40 minutes.
      - medium
      - Few race runs, mismatch only on the ring and detect benches, runs counted in ring cycles or
        switch pulses.
      - The CI wall time in the README and the minutes of each bench below.
-     - CI run of fd269f8: 1947 s of wall time on 8 cores with two or three other ngspice runs sharing the
-       machine, and about 209 core-minutes by the runs' folder times, near the 30-minute aim and over the
-       150 core-minutes that a 2-core machine gives in 120 minutes with margin (pending row ci_time).
+     - CI run of ee5cd9c: 1779 s of wall time on 8 cores with no other runs on the machine, and about 190
+       core-minutes by the runs' folder times: the 30-minute aim is met, but not the 150 core-minutes that
+       a 2-core machine gives in 120 minutes with margin (pending row ci_time).
    * - R11
      - The start-up model leaves out the load on VP, so the 100 ms row can pass on a start that takes
        about 119 ms at ss_cold.
@@ -140,7 +139,7 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
        figure when EN rises before the last flag latches or before VP has risen 20 mV.
      - Bench fire; pytest cases with a flag latching after EN, VP's rise after EN, and VP flat as with
        the pump's clocks stopped (tests/test_post.py).
-     - CI run of fd269f8: at tt EN rose after the tt flag latched and after VP's 20 mV rise, so the figures
+     - CI run of ee5cd9c: at tt EN rose after the tt flag latched and after VP's 20 mV rise, so the figures
        stand; at ss_cold EN rose at cycle 19 before any flag, and the bench gave no figure and skipped the
        burst. The bench's second detector now settles at the preset on a 24 ms ramp (the 14 ms settle on a
        190 ms ramp had left it at 45 mV and fired the macro at once, doc/failures.md). The pytest cases (a
@@ -152,7 +151,7 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
        falls below the release voltage and ends 0.1 V higher, and VDDP ends above VP.
      - Benches fire and coldstart (the release voltage is measured in the same bench); pytest cases for
        each condition.
-     - CI run of fd269f8: take-over held under the full rule in the cold start and in fire at tt, with 11
+     - CI run of ee5cd9c: take-over held under the full rule in the cold start and in fire at tt, with 11
        switch pulses after the crossing in each. Each condition has a pytest case that breaks it.
    * - R14
      - The model stops its start-up clock early: EN trips below Vdet and the first switch pulse is not
@@ -168,7 +167,7 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - Cvp set first by the burst, with the pulse generator's charge a pulse near its switch's gate
        charge (the charger re-plan).
      - Bench pulse_gen q_pulse_pc; the first burst in fire and coldstart.
-     - CI run of fd269f8, coldstart at tt: the seven pulses that took VOUT past VP left VP at 0.4461 V,
+     - CI run of ee5cd9c, coldstart at tt: the seven pulses that took VOUT past VP left VP at 0.4461 V,
        1.8 mV above the release voltage (0.4443 V). At ss_cold the burst drained VP from 0.585 to 0.296 V in
        16 pulses with no take-over. The charge a pulse is still the first cut's (2.49 pC at 0.5 V, tt), so
        Cvp (Vdet - release) >= 2 n_p q_p does not hold (19 pC against 35 pC at tt); open (pending row
@@ -179,7 +178,7 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - One charge budget from the TEG step to EN, split by branch.
      - Bench coldstart iin_mean_ua and the charge from the step to EN of each branch (pump, clock
        drivers, main ring, race, boost path), from an ammeter in each branch's VIN feed.
-     - First cut: 0.469 uA (CI run of 1f05052). Re-planned charger, CI run of fd269f8: 0.550 uA (0.424 uA
+     - First cut: 0.469 uA (CI run of 1f05052). Re-planned charger, CI run of ee5cd9c: 0.550 uA (0.424 uA
        into the macro's pin, 0.125 uA into the boost path); charge to EN 0.17 nC pump, 15.57 nC clock
        drivers, 1.02 nC main ring, 0.81 nC race, 5.18 nC boost path.
    * - R17
@@ -187,7 +186,7 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - high
      - The race runs beside the pump and must latch before VP reaches Vdet - 50 mV.
      - Bench race at every corner; race time against VP's rise.
-     - Race bench, CI run of fd269f8: at tt the flag latched at 5.43 ms with VP at 0.21 V and the race rings
+     - Race bench, CI run of ee5cd9c: at tt the flag latched at 5.43 ms with VP at 0.21 V and the race rings
        had stopped at 9.50 ms with VP at 0.31 V, while VP reached Vdet - 50 mV at 29.0 ms; at ss_cold 156.9
        ms (VP 0.22 V) and 262.5 ms (0.33 V) against 0.520 s. The other corners are in R3's row.
    * - R18
@@ -204,8 +203,8 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
        make target at tt and ss_cold.
      - Benches fire and coldstart; make persistence (the fire bench held 15 ms past the crossing).
      - Fire and coldstart end at the 12th rising edge of the switch gate after VOUT passes VP. make
-       persistence at tt on the tree of fd269f8 held the take-over for 20 pulses (VOUT to 1.14 V), then EN fell at
-       18.476 ms and ngspice stopped 4 us later, so the 15 ms are not shown (pending row
+       persistence at tt on the tree of fd269f8 held the take-over for 20 pulses (VOUT to 1.14 V), then
+       EN fell at 18.476 ms and ngspice stopped 4 us later, so the 15 ms are not shown (pending row
        takeover_persistence).
    * - R20
      - Bench lengths fixed in milliseconds fit no corner but one.
@@ -217,14 +216,14 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
        the saved ring node: ring to a latched flag and 40 cycles more (cap 200), race to 380 cycles past
        the last race-ring edge (cap 900, or a stalled VP with no flag), clamp until VP settles (cap 100),
        fire to 330 cycles or EN, coldstart to EN (cap 4000); after EN, fire and coldstart count switch
-       pulses. Every run of the CI run of fd269f8 ended within its minutes; those with no figure stopped on
+       pulses. Every run of the CI run of ee5cd9c ended within its minutes; those with no figure stopped on
        an ngspice error or on the bench's own rule (pending list). The minutes are below.
 
 Minutes of each bench
 ---------------------
 
-The wall time of each run in the CI run of fd269f8, from its deck's writing to its last file, with two or
-three other ngspice runs sharing the 8 cores. No run reached its minutes.
+The wall time of each run in the CI run of ee5cd9c, from its deck's writing to its last file, with no
+other runs on the 8 cores. No run reached its minutes.
 
 .. list-table::
    :header-rows: 1
@@ -236,29 +235,29 @@ three other ngspice runs sharing the 8 cores. No run reached its minutes.
    * - coldstart
      - 90
      - 1 (tt)
-     - 24.3 min
+     - 21.0 min
    * - fire
      - 60
      - 5
-     - tt 15.8 min, fs_hot 16.3 (no EN in 330 cycles), ss_cold 5.0 (EN before a flag), ff_hot 4.8 and
-       sf_hot 3.5 (ngspice stopped)
+     - tt 12.1 min, fs_hot 12.3 (no EN in 330 cycles), ss_cold 4.2 (EN before a flag), ff_hot 3.9 and
+       sf_hot 2.9 (ngspice stopped)
    * - race
      - 45
      - 5
-     - tt 6.9 min, ss_cold 8.7, ff_hot 7.1, sf_hot 15.8 and fs_hot 10.0 (no flag, VP stalled)
+     - tt 4.8 min, ss_cold 6.8, ff_hot 5.1, sf_hot 15.6 and fs_hot 10.0 (no flag, VP stalled)
    * - ring
      - 20
      - 25 (5 corners, 20 samples)
-     - tt 1.4 min, ss_cold 3.2, ff_hot 1.2, fs_hot 1.1, sf_hot 6.2 (no flag latched, 200 cycles); the 20
-       samples 0.7 to 1.5 min each
+     - tt 1.2 min, ss_cold 2.3, ff_hot 1.0, fs_hot 0.9, sf_hot 5.1 (no flag latched, 200 cycles); the 20
+       samples 0.6 to 1.2 min each
    * - detect
      - 3
      - 35 (5 corners at 0, 27 and 70 C, 20 samples)
-     - at most 0.3 min each
+     - at most 0.5 min each
    * - clamp
      - 20
      - 5 (at 0.3 V)
-     - tt 7.3 min, ss_cold 8.5, ff_hot 9.1 (ngspice stopped), sf_hot 13.4, fs_hot 6.6
+     - tt 8.8 min, ss_cold 10.1, ff_hot 10.4, sf_hot 14.2, fs_hot 7.8
    * - pump, pulse_gen
      - 60, 10
      - not run by signoff (no row uses them)

@@ -16,11 +16,11 @@ the pulse generator to VOUT at 41.5 ms, drawing 0.55 uA from the TEG. The start-
 rows by a wide margin: at 100 mV the first switch pulse comes at 0.72 s (331 cycles of the 0.46 kHz ring)
 against 100 ms, and the burst does not wake the boost; doc/budget.md gives the budget and the term that
 binds, and doc/failures.md the three attempts. At 70 C the pump does not hold VP near the detect voltage,
-and the sf and fs races do not latch. The results below are from the CI run of commit fd269f8; every open
+and the sf and fs races do not latch. The results below are from the CI run of commit ee5cd9c; every open
 item is listed in `signoff/pending`, which `make test` prints. The drawn core and the Verilog-A model are
 the next steps.
 
-![First burst of the cold start at tt (CI run of fd269f8, schematic)](doc/coldstart_burst_tt.png)
+![First burst of the cold start at tt (CI run of ee5cd9c, schematic)](doc/coldstart_burst_tt.png)
 
 ## Block diagram
 
@@ -56,13 +56,13 @@ the next steps.
 ## Results
 
 The table that `signoff run` left (build/signoff/hoard_ember/spec/table.md) after the whole of `.ci/run` in a
-fresh clone of commit fd269f8 (2026-12-21, this machine, 8 cores, empty HOME). Every figure is from the
+fresh clone of commit ee5cd9c (2026-12-21, this machine, 8 cores, empty HOME). Every figure is from the
 schematic (transistors, kit PSP models, estimated wire loads); nothing is drawn and the model is not built.
 Verdict: SIGNOFF OPEN (exit 0), every miss on the pending list. A row shows a figure only when every corner
 gives one; the per-corner figures and the reasons for the rows "not measured" are in `signoff/pending`. The
 fire bench meets its rows at tt only: at ss_cold EN rises before any flag latches, at ff_hot and sf_hot
 ngspice stops while VP falls from its preset, and at fs_hot VP never climbs back to the detect voltage. The
-clamp bench gives no figure at ff_hot (ngspice stops), and the model is not built.
+model is not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,8 +75,8 @@ clamp bench gives no figure at ff_hot (ngspice stops), and the model is not buil
 | Detect voltage, first enable on a ramp from 0 V, 0 to 70 C (transistors) | at least 0.5, at most 0.8 | 0.74392 | V | sf_hot temp=70 | 0.56597 | 0.74392 | met on the schematic |
 | Detect voltage, 20 mismatch samples at typical (transistors) | at least 0.5, at most 0.8 | 0.63236 | V | tt sample 8 | 0.63236 | 0.65543 | met on the schematic |
 | Detector supply current, core and buffers, input at 0.4 V (transistors) | at most 5 | 0.79912 | nA | ff_hot | 0.79912 | 0.79912 | met on the schematic |
-| Highest pump output at 300 mV input (transistors) | at most 1.3 |  | V |  |  |  | not measured |
-| Pump-output ripple over the last 20 main-ring periods at 300 mV input: the clamp loop settles (transistors) | at most 50 |  | mV |  |  |  | not measured |
+| Highest pump output at 300 mV input (transistors) | at most 1.3 | 1.1979 | V | fs_hot vdd=0.3 | 0.76044 | 1.1979 | met on the schematic |
+| Pump-output ripple over the last 20 main-ring periods at 300 mV input: the clamp loop settles (transistors) | at most 50 | 30.556 | mV | ss_cold vdd=0.3 | 15.383 | 30.556 | met on the schematic |
 | Mean input current from TEG step to detection, 100 mV (transistors) | at most 1 | 0.54958 | uA | tt | 0.54958 | 0.54958 | met on the schematic |
 | Start-up time, TEG step to first switch pulse, 150 mV (model, extracted-core parameters) | at most 20 |  | ms |  |  |  | not measured |
 | Start-up time, TEG step to first switch pulse, 100 mV (model, extracted-core parameters) | at most 100 |  | ms |  |  |  | not measured |
@@ -111,13 +111,12 @@ On a fresh machine with the tools above, from the repository's root:
 run` does not). The pump bench gives the pump's output current at two loads, its Thevenin source and the
 load on VP; doc/budget.md uses it.
 
-`.ci/run` took 1947 s (32.5 min) of wall time in that fresh clone on this 8-core machine, with empty
-HOME, with two or three other ngspice runs sharing the machine. The runs took about 209 core-minutes by
-their folders' times, and none reached its minutes: race 48.5 (sf_hot and fs_hot run until VP stalls with
-no flag), fire 45.4, clamp 44.9, ring 35.7 (22.6 in the 20 mismatch samples), coldstart 24.3, detect 9.7.
-That is near the 30-minute aim on 8 cores, but over the 150 core-minutes that keep a 2-core machine
-safely inside 120 minutes; it is an open item (`ci_time` in `signoff/pending`), and no 2-core machine was
-tried.
+`.ci/run` took 1779 s (29.6 min) of wall time in that fresh clone on this 8-core machine, with empty HOME
+and no other ngspice runs on the machine. The runs took about 190 core-minutes by their folders' times, and
+none reached its minutes: race 42.3 (sf_hot and fs_hot run until VP stalls with no flag), clamp 51.3, fire
+35.4, ring 29.1 (25.6 in the 20 mismatch samples), coldstart 21.0, detect 11.4. That meets the 30-minute aim
+on 8 cores but not the 150 core-minutes that keep a 2-core machine safely inside 120 minutes; it is an open
+item (`ci_time` in `signoff/pending`), and no 2-core machine was tried.
 
 ## Layout of the repository
 
