@@ -43,7 +43,8 @@ coldstart: setup
 	fi; exit $$status
 
 # the take-over held for 15 ms (three cout x rload) after VOUT first passes VP, from the fire bench's
-# preset (make persistence CORNER=ss_cold); takeover is 1 only if it held the whole time
+# preset (make persistence CORNER=ss_cold); the printed takeover still judges the 10 pulses after the
+# crossing, so read EN, VP and VOUT over the 15 ms from the run's fire.txt
 persistence: setup
 	signoff sim $(CONFIG) fire --corner $(CORNER) --samples 0 --at persist_ms=15 --out build/persistence_$(CORNER)
 
