@@ -51,7 +51,7 @@ meas tran ilk avg i(vilk) from=3m to=4m
 let i_leak_800mv_na = ilk*1e9
 echo "i_leak_800mv_na = $&i_leak_800mv_na"
 
-* period from the 2nd to the 6th rising edge of n0, for the step bound and the run's length
+* period from the 2nd to the 6th rising edge of n0n, for the step bound and the run's length
 alterparam tteg=0
 reset
 save v(n0n)

@@ -54,8 +54,8 @@ bdto dto 0 v=(v(en) > 0.3) ? v(vout)-v(vp) : -1
 * faster than 1 mV/us; it forces one every 250 ns while one of them moves faster than 0.1 mV/us.
 * ngspice retries a failed Newton step from the diverged iterate, and the PSP models never recover from
 * a step that jumps a fast edge of the detector, a flag latch or the pulse generator (every 50 ns still
-* stopped one cold start at tt in the burst, and a flag latch's edge stopped the fire bench at tt and
-* ff_hot with 'timestep too small' at the Schottky). The slope terms matter at ss_cold and from the fire
+* stopped one cold start at tt in the burst, and the tt flag's latch edge stopped the fire bench at tt
+* with 'timestep too small' at the Schottky). The slope terms matter at ss_cold and from the fire
 * bench's preset, where the comparator output rests mid-rail for hundreds of ring cycles below Vdet and a
 * pacer on the level alone crawled at 25 ns steps. The probes dy, dz, dqt, dsf and dfs carry the slopes.
 * It reads seven nodes and drives an isolated dummy net.
@@ -96,7 +96,7 @@ set vrel_value = "$&v_release_v"
 alterparam tteg=0
 alterparam vramp=0
 reset
-* period from the 2nd to the 6th rising edge of n0, for the step bound and the run's length
+* period from the 2nd to the 6th rising edge of n0n, for the step bound and the run's length
 save v(n0n)
 stop when v(n0n) < 0.4
 tran 10n 20 0 1u uic

@@ -35,8 +35,8 @@ bn0 n0n 0 v=0.5+(v(xdut.xchg.xcore.xring.n0)-v(xdut.xchg.xcore.xring.n1))/(2*{vd
 * faster than 1 mV/us; it forces one every 250 ns while one of them moves faster than 0.1 mV/us.
 * ngspice retries a failed Newton step from the diverged iterate, and the PSP models never recover from
 * a step that jumps a fast edge of the detector, a flag latch or the pulse generator (every 50 ns still
-* stopped one cold start at tt in the burst, and a flag latch's edge stopped the fire bench at tt and
-* ff_hot with 'timestep too small' at the Schottky). The slope terms matter at ss_cold and from the fire
+* stopped one cold start at tt in the burst, and the tt flag's latch edge stopped the fire bench at tt
+* with 'timestep too small' at the Schottky). The slope terms matter at ss_cold and from the fire
 * bench's preset, where the comparator output rests mid-rail for hundreds of ring cycles below Vdet and a
 * pacer on the level alone crawled at 25 ns steps. The probes dy, dz, dqt, dsf and dfs carry the slopes.
 * It reads seven nodes and drives an isolated dummy net.
@@ -127,7 +127,7 @@ alterparam vramp = 0
 alterparam tteg = 0
 alterparam run3 = 1
 
-* period from the 2nd to the 6th rising edge of n0, for the step bound and the run's length
+* period from the 2nd to the 6th rising edge of n0n, for the step bound and the run's length
 * EN rising here, before any flag can latch, ends the deck with no figure.
 reset
 save v(n0n) v(xdut.en)

@@ -59,7 +59,7 @@ foreach mv 450 500 550 600 650 700
   echo "i_load_$mv = $&ina"
 end
 
-* period from the 2nd to the 6th rising edge of n0, for the step bound and the run's length
+* period from the 2nd to the 6th rising edge of n0n, for the step bound and the run's length
 alterparam tteg=0
 alterparam vramp=0
 reset

@@ -42,7 +42,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
-* period from the 2nd to the 6th rising edge of n0, for the step bound and the run's length
+* period from the 2nd to the 6th rising edge of n0n, for the step bound and the run's length
 save v(n0n)
 stop when v(n0n) < 0.4
 tran 10n 50 0 1u uic
@@ -75,7 +75,8 @@ reset
 * the first 50 cycles), run 380 cycles more; stop at 900 cycles in any case (VP reaches the detect
 * voltage near 450 cycles at tt and the race must be over well before). Stop also when, with the race
 * rings still running, no flag is over half of VL and VP has risen less than 5 mV over the last 100
-* cycles: VP has stalled and the race can no longer end before VP reaches the detect voltage.
+* cycles: VP has stalled under the detect voltage. A flag latching after that would not be counted; at
+* sf_hot and fs_hot, the corners where this stop acts, runs to the full 900 cycles latched no flag either.
 save v(vin) v(vp) v(sf) v(fs) v(n0n) v(tclk) v(xdut.xcore.xrace.qt) v(xdut.xcore.xrace.vl) v(xdut.xcore.xrace.rt0) v(xdut.xcore.xrace.rs0) v(xdut.xcore.xrace.rf0) v(xdut.xcore.xrace.fpt) v(xdut.xcore.xrace.fps) v(xdut.xcore.xrace.fpf) v(xdut.xcore.xring.n0)
 let t_next = 25*$per_s
 stop when v(tclk) > $&t_next

@@ -32,7 +32,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* period from the 2nd to the 6th rising edge of n0, for the step bound and the run's length
+* period from the 2nd to the 6th rising edge of n0n, for the step bound and the run's length
 save v(n0n)
 stop when v(n0n) < 0.4
 tran 10n 20 0 1u uic
