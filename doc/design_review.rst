@@ -99,7 +99,7 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
    * - R8
      - A flat ladder pre-set in the fire bench fires the macro by itself.
      - medium
-     - Ladder node k pre-set to VIN + k (VP - VIN) / 24 with each flying capacitor's inner node.
+     - Ladder node k pre-set to VIN + k (VP - VIN) / 20 with each flying capacitor's inner node.
      - Bench fire prints vp_rise_ms, the time of VP's first 30 mV rise.
      - The graded pre-set is in place. CI run of ee5cd9c: at tt VP first rose 30 mV at 16.6 ms and EN
        followed at 18.15 ms (225.6 ring cycles). At ss_cold EN rose at cycle 19 with VP flat: the detector

@@ -1,8 +1,8 @@
 # hoard-ember
 
 hoard-ember is a cold-start macro for a thermoelectric harvesting power-management chip on IHP SG13G2. From a
-thermoelectric generator (TEG) at 100 mV behind 27 ohm it wakes the chip's boost converter, untrimmed and
-with no native device. Its technique is the process-tolerant inverter: at power-up three race rings decide
+thermoelectric generator (TEG) at 100 mV behind 27 ohm it is meant to wake the chip's boost converter,
+untrimmed and with no native device. Its technique is the process-tolerant inverter: at power-up three race rings decide
 whether the die is typical or skewed (sf or fs); the winner's latched flag switches auxiliary pull-down or
 pull-up networks into every cell of the main ring and its clock drivers, and then all three race rings stop.
 The main ring clocks a 20-stage Dickson pump; a subthreshold level detector enables a plain ring pulse
@@ -12,11 +12,12 @@ the pump's.
 Status: the charger has been re-planned for start-up at the slow corner: a 20-stage Dickson ladder of
 long-channel NMOS transfer devices, one clock driver per phase and a 100 pF reservoir, with every bench's
 length counted in ring cycles or switch pulses. At tt the macro starts from cold, fires at 41.4 ms and hands
-the pulse generator to VOUT at 41.5 ms, drawing 0.55 uA from the TEG. The start-up at ss_cold misses its
+the pulse generator to VOUT at 41.5 ms, drawing 0.55 uA from the TEG, but the take-over does not hold
+yet: EN falls about 0.25 ms later and the switch stops (make persistence). The start-up at ss_cold misses its
 rows by a wide margin: at 100 mV the first switch pulse comes at 0.72 s (331 cycles of the 0.46 kHz ring)
 against 100 ms, and the burst does not wake the boost; doc/budget.md gives the budget and the term that
-binds, and doc/failures.md the three attempts. At 70 C the pump does not hold VP near the detect voltage,
-and the sf and fs races do not latch. The results below are from the CI run of commit ee5cd9c; every open
+binds, and doc/failures.md the three attempts. At 70 C the pump does not hold VP near the detect voltage.
+At sf and fs no flag latches from cold at 0, 27 and 70 C, and at fs the ring swing misses 80 mV. The results below are from the CI run of commit ee5cd9c; every open
 item is listed in `signoff/pending`, which `make test` prints. The drawn core and the Verilog-A model are
 the next steps.
 

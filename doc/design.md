@@ -46,7 +46,9 @@ The start-up runs through these steps:
    VOUT.
 
 A bench may preset VP and skip the early steps, but the flags must still start low and be set only by the
-race.
+race. The fire row presets VP at Vdet - 30 mV with the pump's ladder graded on its line (node k at VIN + k
+(VP - VIN) / 20, each flying capacitor's inner node with it) and the detector settled below its trip. A VP
+charged over an empty ladder, as after a TEG drop-out, takes more cycles.
 
 ## Levels
 
