@@ -77,7 +77,7 @@ reset
 * rings still running, no flag is over half of VL and VP has risen less than 5 mV over the last 100
 * cycles: VP has stalled under the detect voltage. A flag latching after that would not be counted; at
 * sf_hot and fs_hot, the corners where this stop acts, runs to the full 900 cycles latched no flag either.
-save v(vin) v(vp) v(sf) v(fs) v(n0n) v(tclk) v(xdut.xcore.xrace.qt) v(xdut.xcore.xrace.vl) v(xdut.xcore.xrace.rt0) v(xdut.xcore.xrace.rs0) v(xdut.xcore.xrace.rf0) v(xdut.xcore.xrace.fpt) v(xdut.xcore.xrace.fps) v(xdut.xcore.xrace.fpf) v(xdut.xcore.xring.n0)
+save v(vin) v(vp) v(sf) v(fs) v(n0n) v(tclk) v(xdut.xcore.xrace.qt) v(xdut.xcore.xrace.vl) v(xdut.xcore.xrace.rt0) v(xdut.xcore.xrace.rs0) v(xdut.xcore.xrace.rf0) v(xdut.xcore.xrace.fpt) v(xdut.xcore.xrace.fps) v(xdut.xcore.xrace.fpf) v(xdut.xcore.xring.n0) v(xdut.xcore.xring.n1) v(xdut.xcore.xring.n2) v(xdut.xcore.xring.n3) v(xdut.xcore.xring.n4) v(xdut.xcore.xring.n5) v(xdut.xcore.xring.n6) v(xdut.xcore.xring.n7) v(xdut.xcore.xring.n8) v(xdut.xcore.xring.n9) v(xdut.xcore.xring.n10) v(xdut.xcore.xring.n11) v(xdut.xcore.xring.n12)
 let t_next = 25*$per_s
 stop when v(tclk) > $&t_next
 tran 10n 50 0 $tmax_s uic
@@ -171,6 +171,18 @@ let fpt = v(xdut.xcore.xrace.fpt)
 let fps = v(xdut.xcore.xrace.fps)
 let fpf = v(xdut.xcore.xrace.fpf)
 let n0 = v(xdut.xcore.xring.n0)
-wrdata race.txt vin vp sf fs qt vl rt0 rs0 rf0 fpt fps fpf n0
+let n1 = v(xdut.xcore.xring.n1)
+let n2 = v(xdut.xcore.xring.n2)
+let n3 = v(xdut.xcore.xring.n3)
+let n4 = v(xdut.xcore.xring.n4)
+let n5 = v(xdut.xcore.xring.n5)
+let n6 = v(xdut.xcore.xring.n6)
+let n7 = v(xdut.xcore.xring.n7)
+let n8 = v(xdut.xcore.xring.n8)
+let n9 = v(xdut.xcore.xring.n9)
+let n10 = v(xdut.xcore.xring.n10)
+let n11 = v(xdut.xcore.xring.n11)
+let n12 = v(xdut.xcore.xring.n12)
+wrdata race.txt vin vp sf fs qt vl rt0 rs0 rf0 fpt fps fpf n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12
 .endc
 .end

@@ -29,6 +29,7 @@ RING_CYCLES = 12           # the ring bench judges its last 12 cycles
 CLAMP_CYCLES = 20          # the clamp's ripple over the last 20 ring periods
 CLAMP_SETTLED_CYCLES = 25  # and its level over the last 25
 RING_NODES = 13
+RACE_SWING_CYCLES = 20     # the race bench reads the main ring's swing over its last 20 cycles
 
 # Windows are counted in main-ring cycles (rising crossings of half the supply on node n0), so that
 # each corner is judged over the same number of cycles whether its ring runs at 0.5 or 250 kHz.
@@ -85,6 +86,23 @@ def _flags_set_at(w, t_at):
     return [float(np.interp(t_at, t, q)) > half for q in flags]
 
 
+def _race_ring_swing(w, out):
+    """ring_vpp_mv, the least peak-to-peak of the 13 main-ring nodes over the last 20 main-ring cycles
+    of the record, and ring_vpp_worst_node. Cycles are counted on n0 - n1 rising through 0, which an
+    uncompensated ring at a skewed corner crosses whatever its nodes' common level. A ring that does
+    not make 20 cycles leaves both out, with a note."""
+    t = w.t
+    nodes = {"n%d" % k: w["n%d" % k] for k in range(RING_NODES)}
+    try:
+        t0, t1 = last_cycles(t, nodes["n0"] - nodes["n1"], RACE_SWING_CYCLES, 0.0)
+        worst, vpp = least_swing(t, nodes, t0, t1)
+    except MeasureError as e:
+        _note(out, "race: no main-ring swing: %s" % e)
+        return
+    out["ring_vpp_mv"] = 1e3 * vpp
+    out["ring_vpp_worst_node"] = int(worst[1:])
+
+
 def race_figures(w, out=None):
     """Figures of the race bench (design review R3, R4).
 
@@ -93,8 +111,9 @@ def race_figures(w, out=None):
     375 main-ring cycles past the hand-over (else 0). winner: 0 tt, 1 sf, 2 fs, -1 for none or several. t_race_ms: first time a
     flag passes half of VL while VL is above 0.05 V. t_handover_ms: last crossing of half the supply by the winner's race
     ring (the last ring to stop when there is no single winner). vl_min_v: least VL from the
-    hand-over to the end. With no flag ever latched, flags (0), flags_set_end, winner and
-    race_ring_swing_end_mv are filled in before MeasureError.
+    hand-over to the end. vl_end_v: VL at the end of the record. ring_vpp_mv and
+    ring_vpp_worst_node: see _race_ring_swing. With no flag ever latched, flags (0), flags_set_end,
+    winner, race_ring_swing_end_mv, vl_end_v and the ring's swing are filled in before MeasureError.
     """
     t = w.t
     t_end = float(t[-1])
@@ -109,6 +128,8 @@ def race_figures(w, out=None):
     winner = set_now.index(True) if n_set == 1 else -1
     out = {} if out is None else out
     flags, vl = _flag_levels(w)
+    out["vl_end_v"] = float(vl[-1])
+    _race_ring_swing(w, out)
     first = [x for x in _latch_times(w) if x is not None]
     if not first:
         # no flag at the end is a count of 0; the times need a latch

@@ -98,10 +98,13 @@ def race_vl(t):
                      [0, 0.35, 0.35, 0.30, 0.35, 0.35, 0.33, 0.36, 0.36])
 
 
-def race_record(latch, stops, t_end=60 * MS, residual=None, levels=None, glitch=None):
+def race_record(latch, stops, t_end=60 * MS, residual=None, levels=None, glitch=None, ring_vpp=None,
+                ring_change=None):
     """latch: flag name (qt, sf, fs) -> latch time; stops: ring (rt0, rs0, rf0) -> stop crest time or
     None; residual: ring -> wiggle amplitude once stopped; levels: flag name -> its level in VLs
-    (default 1); glitch: ring -> amplitude of a 5 kHz wiggle from 3 ms to 2 ms before the end."""
+    (default 1); glitch: ring -> amplitude of a 5 kHz wiggle from 3 ms to 2 ms before the end.
+    ring_vpp: the main ring's 13 peak-to-peak swings in mV (default 90 each; n0 stays 90), from
+    ring_change (s before the end; default the whole record) on, 90 mV before."""
     t = grid(t_end, RACE_STEP)
     vl = race_vl(t)
     residual = residual or {}
@@ -113,6 +116,11 @@ def race_record(latch, stops, t_end=60 * MS, residual=None, levels=None, glitch=
     vec["qt"] = flag(t, vl, latch.get("qt"), levels.get("qt", 1.0))
     vec["vl"] = vl
     vec["n0"] = VIN / 2 + 0.045 * np.sin(2 * np.pi * MAIN_F * t)
+    swing = ring_vpp or [90.0] * 13
+    changed = t >= (t_end - ring_change if ring_change is not None else 0.0)
+    for k in range(1, 13):
+        amp = 0.5e-3 * np.where(changed, swing[k], 90.0)
+        vec["n%d" % k] = VIN / 2 + amp * np.sin(2 * np.pi * MAIN_F * t - 2 * np.pi * 6 * k / 13)
     late = (t >= t_end - 3 * MS) & (t <= t_end - 2 * MS)
     for ring in ("rt0", "rs0", "rf0"):
         y = race_ring(t, stops[ring], residual.get(ring, 0.0))
@@ -251,6 +259,69 @@ def test_race_flag_is_set_above_half_vl(level, n_set, winner):
     assert out["flags"] == n_set
     assert out["winner"] == winner
     assert out["t_race_ms"] == pytest.approx(5.010, abs=1e-4)
+
+
+# The main ring's swing at the end of the race record: the last 20 cycles of n0 - n1 are the last
+# 1.6 ms at 12.5 kHz.
+
+RING_LOW_FIRST = [90.0, 41.0] + [80.0 + k for k in range(11)]
+RING_LOW_LAST = [90.0] + [95.0 - k for k in range(11)] + [41.0]
+
+
+@pytest.mark.parametrize("vpp, worst", [(RING_LOW_FIRST, 1), (RING_LOW_LAST, 12)])
+def test_race_ring_swing_least_node(vpp, worst):
+    w = race_record({"qt": 5 * MS}, {"rt0": 20.05 * MS, "rs0": 5.05 * MS, "rf0": 5.05 * MS},
+                    ring_vpp=vpp)
+    out = race_figures(w)
+    assert out["ring_vpp_mv"] == pytest.approx(41.0, rel=5e-3)
+    assert out["ring_vpp_worst_node"] == worst
+    assert out["vl_end_v"] == pytest.approx(0.36, abs=1e-6)
+
+
+@pytest.mark.parametrize("change, vpp", [(3 * MS, 57.0), (1.2 * MS, 90.0)])
+def test_race_ring_swing_over_the_last_20_cycles(change, vpp):
+    # node 4 drops to 57 mV 3 ms before the end (the whole 1.6 ms window sees 57 mV) or 1.2 ms
+    # before it (15 cycles: the window's first 5 cycles still see 90 mV, a 12-cycle window would not)
+    swing = [90.0] * 13
+    swing[4] = 57.0
+    w = race_record({"qt": 5 * MS}, {"rt0": 20.05 * MS, "rs0": 5.05 * MS, "rf0": 5.05 * MS},
+                    ring_vpp=swing, ring_change=change)
+    out = race_figures(w)
+    assert out["ring_vpp_mv"] == pytest.approx(vpp, rel=5e-3)
+    if vpp < 80:
+        assert out["ring_vpp_worst_node"] == 4
+
+
+def test_race_ring_swing_and_vl_with_no_flag():
+    # no flag: the count, VL at the end and the ring's swing are still given before the error
+    swing = [90.0] * 13
+    swing[7] = 57.5
+    w = race_record({}, {"rt0": None, "rs0": None, "rf0": None}, ring_vpp=swing)
+    cols = {n: w[n] for n in w.names[1:]}
+    cols["vl"] = 0.097 * ramp(w.t, 0, 2 * MS)
+    out = {}
+    with pytest.raises(MeasureError, match="no flag"):
+        race_figures(make_waves(w.t, cols), out)
+    assert out["flags"] == 0
+    assert out["vl_end_v"] == pytest.approx(0.097, abs=1e-6)
+    assert out["ring_vpp_mv"] == pytest.approx(57.5, rel=5e-3)
+    assert out["ring_vpp_worst_node"] == 7
+
+
+def test_race_dead_main_ring_gives_no_swing_but_flags():
+    w = race_record({"qt": 5 * MS}, {"rt0": 20.05 * MS, "rs0": 5.05 * MS, "rf0": 5.05 * MS})
+    cols = {n: w[n] for n in w.names[1:]}
+    cols["n1"] = cols["n0"]           # n0 - n1 never crosses 0: no cycles to count
+    out = race_figures(make_waves(w.t, cols))
+    assert "ring_vpp_mv" not in out
+    assert out["flags"] == 1
+
+
+def test_race_missing_ring_node_raises():
+    w = race_record({"qt": 5 * MS}, {"rt0": 20.05 * MS, "rs0": 5.05 * MS, "rf0": 5.05 * MS})
+    cols = {n: w[n] for n in w.names[1:] if n != "n9"}
+    with pytest.raises(MissingWaveError, match="n9"):
+        race_figures(make_waves(w.t, cols))
 
 
 def test_race_no_flag_raises():
