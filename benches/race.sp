@@ -86,6 +86,7 @@ let c_end = 900
 let t_prev = 0
 let c_ref = 0
 let vp_ref = 0
+let stop_seen = 0
 let done = 0
 while done < 1
   let len = length(time)
@@ -107,17 +108,18 @@ while done < 1
   let r_edges = r_edges + mean(late*(hi[1,len-1] gt hi[0,len-2]))*(len-1)
   let hi = v(xdut.xcore.xrace.rf0) gt half
   let r_edges = r_edges + mean(late*(hi[1,len-1] gt hi[0,len-2]))*(len-1)
-  if c_end > 899
+  if stop_seen < 1
     if cycles > 50
       if r_edges < 0.5
         let c_end = cycles + 380
+        let stop_seen = 1
         echo "race: race rings stopped by cycle $&cycles"
       end
     end
   end
 
   * stall check every 100 cycles while the race rings run
-  if c_end > 899
+  if stop_seen < 1
     if cycles - c_ref >= 100
       let vp_now = v(vp)[len-1]
       let vl_now = v(xdut.xcore.xrace.vl)[len-1]
