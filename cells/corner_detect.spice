@@ -2,7 +2,7 @@
 
 * race ring
 * L as in the main-ring cell, so its balance follows the main ring's
-* m=16, so six ring nodes drive the flag pump's 0.4 pF stages directly at the m=4 ring's edges
+* m=16, so six ring nodes drive the flag pump's 0.4 pF stages directly
 * No buffer sits between a race ring and its flag pump. A buffer passes on its own drive, not the ring's
 * balance, and then decides the race (a buffered fs ring won at tt).
 .subckt race_ring n0 n1 n2 n3 n4 n5 n6 VDD VSS wn=0.3u wp=7u ngp=2
@@ -33,9 +33,7 @@ cw6 n6 VSS 2f
 
 * flag pump
 * 12 Dickson stages of 0.4 pF on ring nodes 0 to 5, two stages a node
-* 0.4 pF, not 0.1 pF: the top must feed VL. At fs 70 C it holds 0.44 V into 400 pA, where 0.1 pF stages
-* gave 0.31 V into 200 pA; at tt 0.35 V into 100 pA against 0.21 V into 50 pA (scratch pump runs).
-* The 8-stage PMOS pump of the first cut stalled near 0.15 V at 70 C, with no flag at sf and fs.
+* 0.4 pF, not 0.1 pF: the top stage feeds VL (0.44 V into 400 pA at fs 70 C)
 * transfer NMOS 2u/0.5u, diode-connected, body on VSS
 * L 0.5u for a low threshold, so a stage settles within a race-ring period at 70 C
 .subckt flag_pump c0 c1 c2 c3 c4 c5 s11 s12 tap F VL VDD VSS
@@ -71,14 +69,12 @@ xcf F VSS cap_cmim w=3.6u l=3.6u
 
 * OR into VL from the top stage
 * 4u/0.5u, gate and n-well on VL
-* The winner's pump, not VP, lifts VL to the latches' working level on a skewed die, where VP rises
-* slowly until a flag is set. Fed from stage 6, VL stayed at 0.09 to 0.19 V at sf and fs.
+* on a skewed die the winner's pump, not VP, lifts VL to the latches' working level
 xor VL VL s12 VL sg13_lv_pmos w=4u l=0.5u
 .ends flag_pump
 
 * set-only latch
-* The set threshold is NMOS against a mirrored NMOS reference, so it is VSS-referred. Slow F ramp at
-* fixed VL (scratch): 0.16 (fs 70 C) to 0.34 V (sf 0 C) at VL 0.2 V, 0.17 to 0.38 V (ss 0 C) at 0.25 V.
+* set threshold VSS-referred: F 0.16 (fs 70 C) to 0.34 V (sf 0 C) at VL 0.2 V
 .subckt flag_latch F lock1 lock2 Q QB pb VL VSS
 * set two 0.15u/0.13u on F, matched to the reference stack
 xs1 QB F s1 VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -88,13 +84,11 @@ xs2 s1 F s2 VSS sg13_lv_nmos w=0.15u l=0.13u
 xs3 s2 lock1 s3 VSS sg13_lv_nmos w=0.5u l=0.13u
 xs4 s3 lock2 s4 VSS sg13_lv_nmos w=0.5u l=0.13u
 * enable 1u/0.13u on pb (VL less the reference diode's drop), off until VL is near 0.15 V
-* With 0.15u the stack of five starved the set path: no set below F 0.5 V at VL 0.2 V at fs 0 C,
-* fs 27 C, sf 70 C and ss 0 C.
+* 1u, not 0.15u, which starved the stack of five at VL 0.2 V
 xs5 s4 pb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * hold 4.8u/0.5u on pb, 8x the reference diode, cut by Q once set
-* L 0.5u, not 2u. Below VL 0.1 V at fs_hot a 2u hold path was weaker than the keeper's leakage, QB never
-* rose with VL and every latch set.
+* L 0.5u, not 2u, which lost to the keeper's leakage below VL 0.1 V at fs_hot
 xh1 h pb VL VL sg13_lv_pmos w=4.8u l=0.5u
 * 0.5u/2u, off once Q is high
 xh2 QB Q h VL sg13_lv_pmos w=0.5u l=2u
@@ -102,10 +96,7 @@ xh2 QB Q h VL sg13_lv_pmos w=0.5u l=2u
 xk QB Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * output PMOS 2u/2u, long, so the latch powers up with Q low
-* output NMOS two 0.15u/0.5u in series
-* One device leaked 0.72 nA at fs 70 C and 2.5 nA at ff 70 C once set (VL 0.25 V), which the flag pump
-* cannot feed; two leak 0.34 and 1.15 nA. Two of 0.15u/0.13u let every latch set at fs 70 C with VL
-* near 0.1 V.
+* output NMOS two 0.15u/0.5u in series, 0.34 nA (fs 70 C) to 1.15 nA (ff 70 C) from VL once set
 xip Q QB VL VL sg13_lv_pmos w=2u l=2u
 xin1 Q QB qn VSS sg13_lv_nmos w=0.15u l=0.5u
 xin2 qn QB VSS VSS sg13_lv_nmos w=0.15u l=0.5u
@@ -115,8 +106,7 @@ xcb VL QB cap_cmim w=5.8u l=5.8u
 .ends flag_latch
 
 * ring stop
-* Every device is m={mf}: mf=3 on the fs ring, for its 3x pull-up. With m=1 there the winner kept a
-* 38 mV swing at fs 0 C after the hand-over.
+* every device m={mf}: mf=3 on the fs ring, for its 3x pull-up
 .subckt ring_stop ring flag other1 other2 fo1 fo2 hold VSS mf=1
 * early stop on the other pumps' F, four 0.15u/0.13u, as many as the ring's m=16 needs
 * The first pump near 0.25 V stops the other two rings, so the latches later see one F high.
@@ -157,8 +147,7 @@ xpumps rs0 rs1 rs2 rs3 rs4 rs5 ps11 ps12 ps11 fps vl VDD VSS flag_pump
 xpumpf rf0 rf1 rf2 rf3 rf4 rf5 pf11 pf12 pf11 fpf vl VDD VSS flag_pump
 
 * VL from VP
-* 8u/0.5u, so VL follows VP once VP passes the pumps
-* With 2u/0.5u VL sat 76 mV under VP at fs 0 C (0.22 against 0.30 V) and no flag set.
+* 8u/0.5u, so VL follows VP once VP passes the pumps (2u left VL 76 mV under VP at fs 0 C)
 xorp vl vl VP vl sg13_lv_pmos w=8u l=0.5u ng=2
 * VL reservoir 1 pF, small so that the winner's pump lifts it within the race
 xcvl vl VSS cap_cmim w=25.8u l=25.8u

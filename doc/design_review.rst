@@ -27,11 +27,12 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
        capacitor; t_on near 2L/R; a switch pulse counts only at 0.5 mA.
      - Benches coldstart (tt) and fire (every corner) run to the 12th switch pulse after VOUT passes
        VP; rows function_typical and takeover_corners.
-     - CI run of ee5cd9c, coldstart at tt: EN rose at 41.40 ms and the first switch pulse followed at
-       41.41 ms. Seven pulses (least inductor peak 1.80 mA) took VOUT past VP at 41.49 ms, and the 11
+     - CI run of d500080, coldstart at tt: EN rose at 35.88 ms and the first switch pulse followed at
+       35.89 ms. Seven pulses (least inductor peak 1.81 mA) took VOUT past VP at 35.97 ms, and the 11
        pulses that followed ran with EN high, VDDP above VP, and VOUT above the release voltage (0.444 V),
-       so take-over holds (row function_typical met). The fire bench met takeover_corners at tt (18.23 ms)
-       and gives no figure at the other corners (pending row takeover_corners).
+       so take-over holds (row function_typical met). In fire at tt the burst took VOUT past VP at 5.21 ms,
+       but VOUT then dipped 0.1 mV under the release voltage, so takeover_corners fails at tt; the other
+       corners give no figure (pending row takeover_corners).
    * - R2
      - The plain ring's on-time moves about 5x with corner and VDDP.
      - high
@@ -47,24 +48,24 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
        flag when the pump leaks back.
      - high
      - Set-only bistable on VL, reset only at power-on, held by its own feedback; the winner stops once
-       VP passes V_hold.
+       VL, lifted by its own flag pump or by VP, passes V_hold (about 0.35 V).
      - Bench race from cold, 380 main-ring cycles past the last race-ring edge (the post script asks
        for 375, 30 ms of the first cut's ring at tt), flags counted only once all three race rings have
        stopped.
-     - CI run of ee5cd9c: the tt flag alone latched at tt (5.43 ms, hand-over 9.50 ms, 410 cycles past it),
-       at ss_cold (156.9 ms, 262.5 ms, 408 cycles) and at ff_hot (0.41 ms, 0.70 ms, 431 cycles), so
-       flags = 1 there. At sf_hot and fs_hot no flag pump reached the set threshold and VP stalled at
-       0.326 and 0.260 V with the race rings still running (flags = 0; pending row race_start). VL's least
-       value after the hand-over was 0.181 V at tt, 0.213 V at ss_cold and 0.179 V at ff_hot, under the
-       0.35 V that the flags need (pending row vl_min_after_handover).
+     - CI run of d500080: one flag, the right one, at every corner, and the three race rings stopped: the tt
+       flag at tt (hand-over 14.57 ms, 420 cycles past it), ss_cold (330.1 ms, 428) and ff_hot (1.29 ms,
+       418), SF at sf_hot (5.82 ms, 423) and FS at fs_hot (11.04 ms, 412). VL's least value after the
+       hand-over was 0.363 V (ss_cold) to 0.442 V (ff_hot). The first cut's flag pumps set no flag from cold
+       on sf and fs dies (doc/failures.md, Corner race).
    * - R4
      - The race was only simulated with its latch already powered.
      - high
      - Power-on reset and VSS-referred set thresholds; race judged from cold (row race_start).
      - Bench race from every node at 0 V at all five corners.
-     - As R3: from cold at tt one flag, the right one. The latch's first form latched all three flags while
-       VL crept up, and the present form latches none until a set path fires (doc/failures.md). The
-       crossings at 70 and 300 mV and sf, fs at 0 C were not run (pending row corners_crossings).
+     - As R3: from cold one flag, the right one, at all five corners, and at sf and fs at 0 and 27 C (CI run
+       of d500080: SF at sf 0 and 27 C, FS at fs 0 and 27 C; VL's least value 0.342 V at fs 0 C, pending row
+       vl_min_after_handover). The latch's first form latched all three flags while VL crept up
+       (doc/failures.md). The crossings at 70 and 300 mV were not run (pending row corners_crossings).
    * - R5
      - Input current at tt and start-up at ss_cold cannot both close, because the ring is far slower at
        ss_cold than at tt.
@@ -92,26 +93,26 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - Nothing on VP before EN but the detector, the clamp, the VL OR and the off header.
      - detect.i_vdet_na and pulse_gen's off current against the pump; bench fire at every corner with
        the real pump.
-     - CI run of ee5cd9c: at tt VP reached Vdet with every real load in place, in the cold start (EN at
-       41.40 ms) and in fire (18.15 ms). At the 70 C corners VP fell from Vdet - 30 mV instead (sf_hot
-       0.713 to 0.477 V in 0.87 ms, ff_hot to 0.54 V in 0.4 ms, fs_hot 0.688 to 0.555 V, back to 0.583 V),
-       so the load on VP exceeds what the pump gives there, as in the first cut. Open.
+     - CI run of d500080: at tt VP reached Vdet with every real load in place, in the cold start (EN at
+       35.88 ms) and in fire (5.12 ms). At the 70 C corners VP fell from Vdet - 30 mV instead, over the fire
+       bench's 330 cycles (ff_hot 0.708 to 0.672 V, sf_hot 0.713 to 0.635 V, fs_hot 0.688 to 0.655 V), so
+       the load on VP exceeds what the pump gives there, as in the first cut. Open.
    * - R8
      - A flat ladder pre-set in the fire bench fires the macro by itself.
      - medium
      - Ladder node k pre-set to VIN + k (VP - VIN) / 20 with each flying capacitor's inner node.
      - Bench fire prints vp_rise_ms, the time of VP's first 30 mV rise.
-     - The graded pre-set is in place. CI run of ee5cd9c: at tt VP first rose 30 mV at 16.6 ms and EN
-       followed at 18.15 ms (225.6 ring cycles). At ss_cold EN rose at cycle 19 with VP flat: the detector
-       trips below the detect voltage that the 5 V/s ramp reads (0.585 V against 0.608 V in the ss_cold
-       cold start), so the preset at Vdet - 30 mV sits over the trip. At 70 C VP fell (R7).
+     - The graded pre-set is in place. CI run of d500080: at tt VP first rose 30 mV at 3.91 ms and EN
+       followed at 5.12 ms (63.8 ring cycles). At ss_cold EN rose at cycle 11 with VP flat: the detector
+       trips below the detect voltage that the 5 V/s ramp reads (0.585 V against 0.608 V in the ss_cold cold
+       start), so the preset at Vdet - 30 mV sits over the trip. At 70 C VP fell (R7).
    * - R9
      - A diode-stack shunt cannot span the clamp window.
      - medium
      - Long-L stack over a Vgs = 0 PMOS pull-down, so the shunt gate follows VP about 1:1.
      - Bench clamp at 300 mV: vp_max_v, vp_ripple_mv, i_leak_800mv_na.
-     - CI run of ee5cd9c at 300 mV: vp_max_v 1.112 V at tt, 1.102 V at ss_cold, 0.816 V at ff_hot, 0.760 V
-       at sf_hot and 1.198 V at fs_hot, ripple 15 to 31 mV (rows pump_clamp and clamp_stability met); the
+     - CI run of d500080 at 300 mV: vp_max_v 1.106 V at tt, 1.128 V at ss_cold, 1.184 V at ff_hot, 1.223 V
+       at sf_hot and 1.185 V at fs_hot, ripple 1.5 to 16.8 mV (rows pump_clamp and clamp_stability met); the
        clamp leaks 3.59 nA at 0.8 V at ff_hot.
    * - R10
      - CI time is likely 35 to 40 minutes.
@@ -119,7 +120,7 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - Few race runs, mismatch only on the ring and detect benches, runs counted in ring cycles or
        switch pulses.
      - The CI wall time in the README and the minutes of each bench below.
-     - CI run of ee5cd9c: 1779 s of wall time on 8 cores with no other runs on the machine, and about 190
+     - CI run of d500080: 1796 s of wall time on 8 cores with no other runs on the machine, and about 193
        core-minutes by the runs' folder times: the 30-minute aim is met, but not the 150 core-minutes that
        a 2-core machine gives in 120 minutes with margin (pending row ci_time).
    * - R11
@@ -139,8 +140,8 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
        figure when EN rises before the last flag latches or before VP has risen 20 mV.
      - Bench fire; pytest cases with a flag latching after EN, VP's rise after EN, and VP flat as with
        the pump's clocks stopped (tests/test_post.py).
-     - CI run of ee5cd9c: at tt EN rose after the tt flag latched and after VP's 20 mV rise, so the figures
-       stand; at ss_cold EN rose at cycle 19 before any flag, and the bench gave no figure and skipped the
+     - CI run of d500080: at tt EN rose after the tt flag latched and after VP's 20 mV rise, so the figures
+       stand; at ss_cold EN rose at cycle 11 before any flag, and the bench gave no figure and skipped the
        burst. The bench's second detector now settles at the preset on a 24 ms ramp (the 14 ms settle on a
        190 ms ramp had left it at 45 mV and fired the macro at once, doc/failures.md). The pytest cases (a
        flag latching after EN, VP rising after EN, VP flat) give no figure, as they must.
@@ -151,8 +152,10 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
        falls below the release voltage and ends 0.1 V higher, and VDDP ends above VP.
      - Benches fire and coldstart (the release voltage is measured in the same bench); pytest cases for
        each condition.
-     - CI run of ee5cd9c: take-over held under the full rule in the cold start and in fire at tt, with 11
-       switch pulses after the crossing in each. Each condition has a pytest case that breaks it.
+     - CI run of d500080: take-over held under the full rule in the cold start at tt, with 11 switch pulses
+       after the crossing. In fire at tt 11 pulses followed the crossing too, but VOUT dipped to 0.4442 V,
+       under the release voltage (0.4443 V), so the rule gave 0. Each condition has a pytest case that
+       breaks it.
    * - R14
      - The model stops its start-up clock early: EN trips below Vdet and the first switch pulse is not
        awaited.
@@ -167,28 +170,30 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - Cvp set first by the burst, with the pulse generator's charge a pulse near its switch's gate
        charge (the charger re-plan).
      - Bench pulse_gen q_pulse_pc; the first burst in fire and coldstart.
-     - CI run of ee5cd9c, coldstart at tt: the seven pulses that took VOUT past VP left VP at 0.4461 V,
-       1.8 mV above the release voltage (0.4443 V). At ss_cold the burst drained VP from 0.585 to 0.296 V in
-       16 pulses with no take-over. The charge a pulse is still the first cut's (2.49 pC at 0.5 V, tt), so
-       Cvp (Vdet - release) >= 2 n_p q_p does not hold (19 pC against 35 pC at tt); open (pending row
-       pulse_gen_charge, doc/budget.md).
+     - CI run of d500080, coldstart at tt: the seven pulses that took VOUT past VP left VP at 0.4456 V,
+       1.3 mV above the release voltage (0.4443 V). From the fire bench's preset at tt the same seven pulses
+       crossed at VP 0.4443 V and VOUT dipped 0.1 mV under release after the crossing. At ss_cold the burst
+       drained VP from 0.585 to 0.296 V in 16 pulses with no take-over. The charge a pulse is still the
+       first cut's (2.49 pC at 0.5 V, tt), so Cvp (Vdet - release) >= 2 n_p q_p does not hold (19 pC against
+       35 pC at tt); open (pending row pulse_gen_charge, doc/budget.md).
    * - R16
      - Input current at tt is about 2.5 uA once Cvp carries the burst.
      - high
      - One charge budget from the TEG step to EN, split by branch.
      - Bench coldstart iin_mean_ua and the charge from the step to EN of each branch (pump, clock
        drivers, main ring, race, boost path), from an ammeter in each branch's VIN feed.
-     - First cut: 0.469 uA (CI run of 1f05052). Re-planned charger, CI run of ee5cd9c: 0.550 uA (0.424 uA
-       into the macro's pin, 0.125 uA into the boost path); charge to EN 0.17 nC pump, 15.57 nC clock
-       drivers, 1.02 nC main ring, 0.81 nC race, 5.18 nC boost path.
+     - First cut: 0.469 uA (CI run of 1f05052). Re-planned charger, CI run of d500080: 0.615 uA (0.490 uA
+       into the macro's pin, 0.126 uA into the boost path); charge to EN 0.15 nC pump, 13.62 nC clock
+       drivers, 0.89 nC main ring, 2.91 nC race, 4.51 nC boost path.
    * - R17
      - The race cannot finish in 12 ms at ss_cold.
      - high
      - The race runs beside the pump and must latch before VP reaches Vdet - 50 mV.
      - Bench race at every corner; race time against VP's rise.
-     - Race bench, CI run of ee5cd9c: at tt the flag latched at 5.43 ms with VP at 0.21 V and the race rings
-       had stopped at 9.50 ms with VP at 0.31 V, while VP reached Vdet - 50 mV at 29.0 ms; at ss_cold 156.9
-       ms (VP 0.22 V) and 262.5 ms (0.33 V) against 0.520 s. The other corners are in R3's row.
+     - Race bench, CI run of d500080: at tt the tt flag's pump passed half of VL at 1.79 ms (VP 0.09 V) and
+       the race rings had stopped at 14.57 ms with VP at 0.43 V, while VP reached Vdet - 50 mV at 26.0 ms;
+       at ss_cold 7.62 ms (VP 0.02 V) and 330.1 ms (0.40 V) against 0.565 s. The other corners are in R3's
+       row.
    * - R18
      - At 150 mV the pump outruns the detector at ss_cold.
      - medium
@@ -211,18 +216,18 @@ commit named; "scratch" is a plain ngspice run outside signoff whose deck is not
      - high
      - Every run's length counted in ring cycles or switch pulses.
      - The minutes of each bench at every corner, below.
-     - Every bench measures the main ring's period over its first cycles (on n0 less n1, which crosses
-       one half whatever the stages' common level) and runs in steps of tens of ring cycles, counted from
-       the saved ring node: ring to a latched flag and 40 cycles more (cap 200), race to 380 cycles past
-       the last race-ring edge (cap 900, or a stalled VP with no flag), clamp until VP settles (cap 100),
-       fire to 330 cycles or EN, coldstart to EN (cap 4000); after EN, fire and coldstart count switch
-       pulses. Every run of the CI run of ee5cd9c ended within its minutes; those with no figure stopped on
-       an ngspice error or on the bench's own rule (pending list). The minutes are below.
+     - Every bench measures the main ring's period over its first cycles (on n0 less n1, which crosses one
+       half whatever the stages' common level) and runs in steps of tens of ring cycles, counted from the
+       saved ring node: ring to a latched flag and 40 cycles more (cap 200), race to 380 cycles past the
+       last race-ring edge (cap 900, or a stalled VP with no flag), clamp until VP settles (cap 100), fire
+       to 330 cycles or EN, coldstart to EN (cap 4000); after EN, fire and coldstart count switch pulses.
+       Every run of the CI run of d500080 ended within its minutes; those with no figure stopped on the
+       bench's own rule (pending list). The minutes are below.
 
 Minutes of each bench
 ---------------------
 
-The wall time of each run in the CI run of ee5cd9c, from its deck's writing to its last file, with no
+The wall time of each run in the CI run of d500080, from its deck's writing to its last file, with no
 other runs on the 8 cores. No run reached its minutes.
 
 .. list-table::
@@ -235,29 +240,29 @@ other runs on the 8 cores. No run reached its minutes.
    * - coldstart
      - 90
      - 1 (tt)
-     - 21.0 min
+     - 18.2 min
    * - fire
      - 60
      - 5
-     - tt 12.1 min, fs_hot 12.3 (no EN in 330 cycles), ss_cold 4.2 (EN before a flag), ff_hot 3.9 and
-       sf_hot 2.9 (ngspice stopped)
+     - tt 6.8 min, fs_hot 29.7, sf_hot 20.6 and ff_hot 6.2 (330 cycles, no EN), ss_cold 2.4 (EN before a
+       flag)
    * - race
      - 45
-     - 5
-     - tt 4.8 min, ss_cold 6.8, ff_hot 5.1, sf_hot 15.6 and fs_hot 10.0 (no flag, VP stalled)
+     - 9 (5 corners; sf and fs at 0 and 27 C)
+     - tt 5.1 min, ss_cold 6.3, ff_hot 6.3, sf_hot 10.1, fs_hot 7.5; sf 0 C 7.4, sf 27 C 7.2, fs 0 C 5.0,
+       fs 27 C 4.7
    * - ring
      - 20
      - 25 (5 corners, 20 samples)
-     - tt 1.2 min, ss_cold 2.3, ff_hot 1.0, fs_hot 0.9, sf_hot 5.1 (no flag latched, 200 cycles); the 20
-       samples 0.6 to 1.2 min each
+     - tt 0.5 min, ss_cold 1.1, ff_hot 0.6, sf_hot 1.1, fs_hot 0.6; the 20 samples 0.5 to 0.6 min each
    * - detect
      - 3
      - 35 (5 corners at 0, 27 and 70 C, 20 samples)
-     - at most 0.5 min each
+     - at most 0.3 min each
    * - clamp
      - 20
      - 5 (at 0.3 V)
-     - tt 8.8 min, ss_cold 10.1, ff_hot 10.4, sf_hot 14.2, fs_hot 7.8
+     - tt 5.0 min, ss_cold 6.1, ff_hot 5.9, sf_hot 5.3, fs_hot 4.5
    * - pump, pulse_gen
      - 60, 10
      - not run by signoff (no row uses them)

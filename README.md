@@ -11,17 +11,19 @@ the pump's.
 
 Status: the charger has been re-planned for start-up at the slow corner: a 20-stage Dickson ladder of
 long-channel NMOS transfer devices, one clock driver per phase and a 100 pF reservoir, with every bench's
-length counted in ring cycles or switch pulses. At tt the macro starts from cold, fires at 41.4 ms and hands
-the pulse generator to VOUT at 41.5 ms, drawing 0.55 uA from the TEG, but the take-over does not hold
-yet: EN falls about 0.25 ms later and the switch stops (make persistence). The start-up at ss_cold misses its
-rows by a wide margin: at 100 mV the first switch pulse comes at 0.72 s (331 cycles of the 0.46 kHz ring)
-against 100 ms, and the burst does not wake the boost; doc/budget.md gives the budget and the term that
-binds, and doc/failures.md the three attempts. At 70 C the pump does not hold VP near the detect voltage.
-At sf and fs no flag latches from cold at 0, 27 and 70 C, and at fs the ring swing misses 80 mV. The results below are from the CI run of commit ee5cd9c; every open
-item is listed in `signoff/pending`, which `make test` prints. The drawn core and the Verilog-A model are
-the next steps.
+length counted in ring cycles or switch pulses. At tt the macro starts from cold, fires at 35.9 ms and hands
+the pulse generator to VOUT at 36.0 ms, drawing 0.62 uA from the TEG, but the take-over does not hold
+yet: in the last run of make persistence (before the race was mended) EN fell about 0.25 ms later and the
+switch stopped. From the fire bench's preset at tt the burst misses the take-over's rule by 0.1 mV. The
+start-up at ss_cold misses its rows by a wide margin: at 100 mV the first switch pulse comes at 0.72 s (331
+cycles of the 0.46 kHz ring) against 100 ms, and the burst does not wake the boost; doc/budget.md gives the
+budget and the term that binds, and doc/failures.md the three attempts. At 70 C the pump does not hold VP
+near the detect voltage. The race latches one flag from cold at every corner and at sf and fs at 0 and 27 C,
+and the main ring then swings at least 83.3 mV. The results below are from the CI run of commit d500080;
+every open item is listed in `signoff/pending`, which `make test` prints. The drawn core and the Verilog-A
+model are the next steps.
 
-![First burst of the cold start at tt (CI run of ee5cd9c, schematic)](doc/coldstart_burst_tt.png)
+![First burst of the cold start at tt (CI run of d500080, schematic)](doc/coldstart_burst_tt.png)
 
 ## Block diagram
 
@@ -57,33 +59,37 @@ the next steps.
 ## Results
 
 The table that `signoff run` left (build/signoff/hoard_ember/spec/table.md) after the whole of `.ci/run` in a
-fresh clone of commit ee5cd9c (2026-12-21, this machine, 8 cores, empty HOME). Every figure is from the
+fresh clone of commit d500080 (2026-12-22, this machine, 8 cores, empty HOME). Every figure is from the
 schematic (transistors, kit PSP models, estimated wire loads); nothing is drawn and the model is not built.
 Verdict: SIGNOFF OPEN (exit 0), every miss on the pending list. A row shows a figure only when every corner
 gives one; the per-corner figures and the reasons for the rows "not measured" are in `signoff/pending`. The
-fire bench meets its rows at tt only: at ss_cold EN rises before any flag latches, at ff_hot and sf_hot
-ngspice stops while VP falls from its preset, and at fs_hot VP never climbs back to the detect voltage. The
-model is not built.
+fire bench meets fire_300_cycles at tt only: at ss_cold EN rises before any flag latches, and at ff_hot,
+sf_hot and fs_hot VP falls from its preset and EN never rises. At tt the burst from the fire bench's preset
+takes VOUT past VP, but VOUT then dips 0.1 mV under the release voltage, so the take-over row fails there
+too. The last three rows are the project's own (`signoff/hoard_ember.toml`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Main-ring cycles from TEG step to first switch pulse, 100 mV, pump output started at Vdet - 30 mV (transistors, core extracted once drawn) | at most 300 |  | cycles |  |  |  | not measured |
-| Cold start to take-over (VOUT feeds the pulse generator), 100 mV, every node from 0 V (transistors) | at most 100 | 41.486 | ms | tt | 41.486 | 41.486 | met on the schematic |
+| Cold start to take-over (VOUT feeds the pulse generator), 100 mV, every node from 0 V (transistors) | at most 100 | 35.97 | ms | tt | 35.97 | 35.97 | met on the schematic |
 | The first burst wakes the boost: VOUT passes VP before the detector releases, from Vdet - 30 mV (transistors, every corner) | at least 1 |  | flag |  |  |  | not measured |
-| Main-ring swing at 100 mV, drivers and pump attached (transistors) | at least 80 | 79.872 | mV | sf_hot | 79.872 | 96.971 | missed on the schematic |
-| Main-ring swing at 100 mV, 20 mismatch samples at typical (transistors) | at least 80 | 91.538 | mV | tt sample 15 | 91.538 | 94.326 | met on the schematic |
-| Corner flags latched from cold, once the three race rings have stopped and the flag rail is handed over (transistors) | at least 1, at most 1 | 0 | flags | sf_hot | 0 | 1 | missed on the schematic |
+| Main-ring swing at 100 mV, drivers and pump attached (transistors) | at least 80 | 83.358 | mV | ff_hot | 83.358 | 96.971 | met on the schematic |
+| Main-ring swing at 100 mV, 20 mismatch samples at typical (transistors) | at least 80 | 91.534 | mV | tt sample 15 | 91.534 | 94.493 | met on the schematic |
+| Corner flags latched from cold, once the three race rings have stopped and the flag rail is handed over (transistors) | at least 1, at most 1 | 1 | flags | tt | 1 | 1 | met on the schematic |
 | Detect voltage, first enable on a ramp from 0 V, 0 to 70 C (transistors) | at least 0.5, at most 0.8 | 0.74392 | V | sf_hot temp=70 | 0.56597 | 0.74392 | met on the schematic |
 | Detect voltage, 20 mismatch samples at typical (transistors) | at least 0.5, at most 0.8 | 0.63236 | V | tt sample 8 | 0.63236 | 0.65543 | met on the schematic |
 | Detector supply current, core and buffers, input at 0.4 V (transistors) | at most 5 | 0.79912 | nA | ff_hot | 0.79912 | 0.79912 | met on the schematic |
-| Highest pump output at 300 mV input (transistors) | at most 1.3 | 1.1979 | V | fs_hot vdd=0.3 | 0.76044 | 1.1979 | met on the schematic |
-| Pump-output ripple over the last 20 main-ring periods at 300 mV input: the clamp loop settles (transistors) | at most 50 | 30.556 | mV | ss_cold vdd=0.3 | 15.383 | 30.556 | met on the schematic |
-| Mean input current from TEG step to detection, 100 mV (transistors) | at most 1 | 0.54958 | uA | tt | 0.54958 | 0.54958 | met on the schematic |
+| Highest pump output at 300 mV input (transistors) | at most 1.3 | 1.2233 | V | sf_hot vdd=0.3 | 1.1063 | 1.2233 | met on the schematic |
+| Pump-output ripple over the last 20 main-ring periods at 300 mV input: the clamp loop settles (transistors) | at most 50 | 16.761 | mV | ss_cold vdd=0.3 | 1.548 | 16.761 | met on the schematic |
+| Mean input current from TEG step to detection, 100 mV (transistors) | at most 1 | 0.6153 | uA | tt | 0.6153 | 0.6153 | met on the schematic |
 | Start-up time, TEG step to first switch pulse, 150 mV (model, extracted-core parameters) | at most 20 |  | ms |  |  |  | not measured |
 | Start-up time, TEG step to first switch pulse, 100 mV (model, extracted-core parameters) | at most 100 |  | ms |  |  |  | not measured |
 | Pump charging current at 0.4 V output, 100 mV input: model against transistors | at most 20 |  | % |  |  |  | not measured |
 | Start-up time at 70 mV, within the model run's 1 s (model) | at most 1000 |  | ms |  |  |  | not measured (stretch) |
 | Boost output power into 470 kohm at 100 mV, steady state (model) | at least 2 |  | uW |  |  |  | not measured (stretch) |
+| Main-ring swing at 100 mV, read from cold at the end of the race bench, after the race (transistors) | at least 80 | 83.305 | mV | ff_hot | 83.305 | 96.971 | met on the schematic |
+| Corner flags latched from cold on sf and fs dies at 0 and 27 C (transistors) | at least 1, at most 1 | 1 | flags | sf_hot temp=0 | 1 | 1 | met on the schematic |
+| Main-ring swing from cold after the race on sf and fs dies at 0 and 27 C (transistors) | at least 80 | 92.706 | mV | fs_hot temp=27 | 92.706 | 97.531 | met on the schematic |
 
 ## What the project needs
 
@@ -112,12 +118,13 @@ On a fresh machine with the tools above, from the repository's root:
 run` does not). The pump bench gives the pump's output current at two loads, its Thevenin source and the
 load on VP; doc/budget.md uses it.
 
-`.ci/run` took 1779 s (29.6 min) of wall time in that fresh clone on this 8-core machine, with empty HOME
-and no other ngspice runs on the machine. The runs took about 190 core-minutes by their folders' times, and
-none reached its minutes: race 42.3 (sf_hot and fs_hot run until VP stalls with no flag), clamp 51.3, fire
-35.4, ring 29.1 (25.6 in the 20 mismatch samples), coldstart 21.0, detect 11.4. That meets the 30-minute aim
-on 8 cores but not the 150 core-minutes that keep a 2-core machine safely inside 120 minutes; it is an open
-item (`ci_time` in `signoff/pending`), and no 2-core machine was tried.
+`.ci/run` took 1796 s (29.9 min) of wall time in that fresh clone on this 8-core machine, with empty HOME
+and no other ngspice runs on the machine. The runs took about 193 core-minutes by their folders' times, and
+none reached its minutes: fire 65.7 (fs_hot 29.7 and sf_hot 20.6, which run their 330 cycles with VP
+falling), race 59.7 (nine runs, four of them the sf and fs crossings at 0 and 27 C), clamp 26.9, coldstart
+18.2, ring 14.8 (10.7 in the 20 mismatch samples), detect 7.5. That meets the 30-minute aim on 8 cores but
+not the 150 core-minutes that keep a 2-core machine safely inside 120 minutes; it is an open item
+(`ci_time` in `signoff/pending`), and no 2-core machine was tried.
 
 ## Layout of the repository
 

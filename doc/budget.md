@@ -7,15 +7,16 @@ note gives the figures of the re-planned charger at both corners, the prediction
 from them, and the term that binds. Every figure is from the schematic (transistors, kit PSP models,
 estimated wire loads). "Sim" is `signoff sim` of one bench at one corner on the tree of commit 30916b3
 (one clock driver a phase), "sim of 361421d" one on that commit's tree (a driver a stage, the same
-clocks), and "CI run" the whole of `.ci/run` in a fresh clone of fd269f8 (the same cells as 30916b3).
-The make targets ran on the tree of 30916b3.
+clocks), "CI run" the whole of `.ci/run` in a fresh clone of fd269f8 (the same cells as 30916b3), and
+"CI run of d500080" the whole of `.ci/run` on the mended corner race (commit 23e0db1). The make targets
+ran on the tree of 30916b3, before the race was mended; the ss_cold cold start was not run again after it.
 
 ## Figures
 
 | Figure | tt (27 C) | ss_cold (0 C) | Run |
 |---|---|---|---|
-| Main-ring frequency f with drivers, pump and race attached | 12.40 kHz | 0.459 kHz | CI run ring |
-| Main-ring swing, least node after the race | 93.5 mV | 97.0 mV | CI run ring |
+| Main-ring frequency f with drivers, pump and race attached | 12.40 kHz | 0.459 kHz | CI run of d500080, ring |
+| Main-ring swing, least node after the race | 93.5 mV | 97.0 mV | CI run of d500080, ring |
 | Spread S of the ring frequency | 27.0 | | |
 | Pump output current into 0.3 V and 0.5 V | 3.99 nA, 2.33 nA | 0.181 nA, 0.123 nA | sim pump of 361421d |
 | Stage gain g at those loads, (V(n20) - VIN) / 20 | 10.9 mV, 21.1 mV | 10.5 mV, 20.8 mV | sim pump of 361421d |
@@ -26,15 +27,15 @@ The make targets ran on the tree of 30916b3.
 | Release voltage | 0.444 V | 0.383 V | the same runs |
 | VP load I_L at Vdet - 30 mV (detector, off pulse generator, flag-rail OR) | 0.58 nA | 0.052 nA | sim pump of 361421d (load ramp) |
 | Reservoir Cvp, flying capacitors C | 100 pF, 10 pF | 100 pF, 10 pF | cell |
-| Race: flag latched (VP then), race rings stopped (VP then) | 5.43 ms (0.207 V), 9.50 ms (0.306 V) | 156.9 ms (0.224 V), 262.5 ms (0.327 V) | CI run race |
-| VP reaches Vdet - 50 mV | 29.0 ms | 0.520 s | CI run race |
+| Race: flag pump past half of VL (VP then), race rings stopped (VP then) | 1.79 ms (0.088 V), 14.57 ms (0.428 V) | 7.62 ms (0.020 V), 330.1 ms (0.400 V) | CI run of d500080, race |
+| VP reaches Vdet - 50 mV | 26.0 ms | 0.565 s | CI run of d500080, race |
 | n_VP predicted with the measured R_out | 577 cycles | 405 cycles | below |
 | n_VP predicted with R = N / (f C) | 905 cycles | 606 cycles | below |
-| n_VP simulated (ring cycles from the step to EN) | 516 (EN at 41.40 ms) | 331 (EN at 721.5 ms) | CI run coldstart; make coldstart CORNER=ss_cold |
-| Time to the first switch pulse | 41.41 ms | 721.5 ms | the same runs |
-| Charge from the TEG, step to EN: pump, clock drivers, main ring, race, boost path | 0.17, 15.57, 1.02, 0.81, 5.18 nC (22.75 nC, 0.550 uA mean) | 0.15, 9.60, 0.55, 0.50, 14.59 nC (25.4 nC, 0.035 uA mean) | the same runs |
+| n_VP simulated (ring cycles from the step to EN) | 452 (EN at 35.88 ms) | 331 (EN at 721.5 ms) | CI run of d500080, coldstart; make coldstart CORNER=ss_cold |
+| Time to the first switch pulse | 35.89 ms | 721.5 ms | the same runs |
+| Charge from the TEG, step to EN: pump, clock drivers, main ring, race, boost path | 0.15, 13.62, 0.89, 2.91, 4.51 nC (22.08 nC, 0.615 uA mean) | 0.15, 9.60, 0.55, 0.50, 14.59 nC (25.4 nC, 0.035 uA mean) | the same runs |
 | Charge a pulse q_p at VDDP 0.35, 0.5 and 0.8 V (first cut's generator) | 1.49, 2.49, 6.64 pC | 1.48, 2.12, 4.64 pC | sim pulse_gen |
-| Burst: pulses from EN to VOUT over VP (n_p); VP then | 7; 0.4461 V | no crossing: 16 pulses, VP 0.585 to 0.296 V, VOUT 0.214 V when ngspice stopped | CI run coldstart; make coldstart CORNER=ss_cold |
+| Burst: pulses from EN to VOUT over VP (n_p); VP then | 7; 0.4456 V | no crossing: 16 pulses, VP 0.585 to 0.296 V, VOUT 0.214 V when ngspice stopped | CI run of d500080, coldstart; make coldstart CORNER=ss_cold |
 
 The load on VP is small at both corners: at tt 0.44 nA at 0.45 V rising to 0.74 nA at 0.70 V, at ss_cold
 0.049 to 0.073 nA over the same span, against 2.3 nA and 0.12 nA that the pump delivers into 0.5 V.
@@ -47,14 +48,15 @@ ladder from 0 V to Vdet with the load I_L on VP takes
     n_VP = R f (Cvp + N C / 3) ln((Voc - R I_L) / (Voc - R I_L - Vdet))
 
 ring cycles, with Vdet the level at which EN rose in the cold start; with R = N / (f C) the first factor
-is the plan's N (Cvp / C + N / 3), 333 cycles here. With the measured R_out the prediction lies 12% over
-the simulated count at tt and 22% over at ss_cold. With R = N / (f C) it is 75% and 83% over: the missing
+is the plan's N (Cvp / C + N / 3), 333 cycles here. With the measured R_out the prediction lies 28% over
+the simulated count at tt (12% over the 516 cycles of the CI run of ee5cd9c, before the race was mended)
+and 22% over at ss_cold. With R = N / (f C) it is 100% and 83% over: the missing
 term is the ladder's output resistance, which the pump bench measures 26% (tt) and 21% (ss_cold) under
 N / (f C).
 
 ## What binds
 
-The pump needs a few hundred ring cycles at both corners (516 to EN at tt, 331 at ss_cold), while the
+The pump needs a few hundred ring cycles at both corners (452 to EN at tt, 331 at ss_cold), while the
 ring slows by 27, so the start-up time follows n_VP / f. With f = 0.459 kHz at ss_cold the 331 cycles
 take 0.72 s against the 70 ms that the start-up row leaves for VP, and the first switch pulse came at
 721.5 ms (make coldstart CORNER=ss_cold). Reaching 70 ms needs about 32 cycles at this ring, or a ring
@@ -69,11 +71,11 @@ moved the count by less than a factor of two. A gate-boosted ladder would break 
 clock needs a rail above VIN, which a charge pump made of VIN-level switches did not give.
 
 The ring's speed is not a free lever either: everything before EN scales with the ring, and S = 27
-between tt and ss_cold. At tt the 516 cycles take 41.4 ms and draw 22.75 nC from the TEG (0.550 uA, the
-input-current row's figure). The clock drivers take 15.6 nC of it, about 31 pC a cycle; the ladder's
+between tt and ss_cold. At tt the 452 cycles take 35.9 ms and draw 22.08 nC from the TEG (0.615 uA, the
+input-current row's figure). The clock drivers take 13.6 nC of it, about 30 pC a cycle; the ladder's
 transferred charge, which they carry once a stage, accounts for about 3 nC of that. The pump's own feed
-from VIN carries 0.17 nC, the boost path (inductor, Schottky, load) 5.2 nC, the main ring 1.0 nC and the
-race 0.8 nC. A ring ten times faster at tt would keep the charge per cycle and raise the mean current
+from VIN carries 0.15 nC, the boost path (inductor, Schottky, load) 4.5 nC, the main ring 0.89 nC and the
+race 2.9 nC. A ring ten times faster at tt would keep the charge per cycle and raise the mean current
 about ten times, so the drivers' charge a cycle is what a faster start has to cut first.
 
 ## The burst and Cvp
@@ -81,8 +83,9 @@ about ten times, so the drivers' charge a cycle is what a faster start has to cu
 The reservoir must carry the burst: Cvp (Vdet - release) >= 2 n_p q_p, with n_p the pulses that lift
 cout to the release voltage plus the selector's drop. With the first cut's pulse generator this does
 not hold. At tt, Cvp (Vdet - release) is 100 pF x 0.19 V = 19 pC, while 7 pulses of 2.5 pC ask for
-35 pC, and the cold start's crossing came with VP 1.8 mV above release (CI run coldstart: VP 0.4461 V,
-release 0.4443 V). At ss_cold the burst took VP from 0.585 V down to 0.296 V in 16 pulses, under the
+35 pC, and the cold start's crossing came with VP 1.3 mV above release (CI run of d500080, coldstart: VP
+0.4456 V, release 0.4443 V); from the fire bench's preset the same seven pulses crossed at VP 0.4443 V and VOUT
+dipped 0.1 mV under release after the crossing. At ss_cold the burst took VP from 0.585 V down to 0.296 V in 16 pulses, under the
 0.383 V release, while VOUT rose only to 0.214 V, and ngspice stopped there with no take-over. The
 pulse generator's charge a pulse (R15) is the term to cut; a candidate of a fifth of the charge did not
 run in the macro benches (failure notes, "Still open").

@@ -36,8 +36,9 @@ The start-up runs through these steps:
    output passes the set threshold sets its flag, and that flag cuts the set paths of the other two. The
    losing rings stop at once on the winner's flag. From then on the main ring and the drivers run with the
    winner's auxiliary network.
-3. Once VP passes V_hold, VP feeds VL and the winning ring stops on its flag and VP. All three race rings are
-   then stopped and the latch holds its state on VL from VP.
+3. Once VL, lifted by the winner's flag pump or by VP, passes V_hold, the winning ring stops on its flag and
+   VL. All three race rings are then stopped and the latch holds its state on VL, which VP feeds once VP is
+   above it.
 4. When VP reaches Vdet, EN rises, the header connects the pulse generator's rail VDDP to VP and the switch
    pulses begin.
 5. The burst draws on the reservoir Cvp through VDDP, so VP falls. It must not fall to the detector's release
@@ -144,7 +145,7 @@ and the stop switches that end the race.
 |---|---|---|
 | VDD | in | TEG side, 70 to 300 mV |
 | VSS | ground | ground |
-| VP | in | pump output, for the hand-over and V_hold |
+| VP | in | pump output, into VL through the OR |
 | SF | out | sf flag on VL |
 | FS | out | fs flag on VL |
 
@@ -155,9 +156,9 @@ cell, and their names must not be used by any other file under cells/.
 | Subcircuit | What differs between the three copies | tt | sf | fs |
 |---|---|---|---|---|
 | race_ring | NMOS width wn, PMOS width wp, PMOS fingers ngp | 0.3u, 7u, 2 | 1.8u, 7u, 2 | 0.3u, 21u, 6 |
-| flag_pump | stage that feeds the flag output (tap) | 8 | 7 | 7 |
+| flag_pump | stage that feeds the flag output (tap) | 12 | 11 | 11 |
 | flag_latch | the other two flags' QB nets on the lockouts (lock1, lock2) | qbs, qbf | qbt, qbf | qbt, qbs |
-| ring_stop | the ring's flag (flag), then the other two (other1, other2) | QT, SF, FS | SF, QT, FS | FS, QT, SF |
+| ring_stop | the ring's flag (flag), the other two (other1, other2), the other pumps' outputs (fo1, fo2), device multiple mf | QT, SF, FS, fps, fpf, 1 | SF, QT, FS, fpt, fpf, 1 | FS, QT, SF, fpt, fps, 3 |
 
 The benches probe QT, VL, one node of each race ring (rt0, rs0, rf0) and the flag-pump outputs (fpt, fps,
 fpf). These nets are kept at the top level of corner_detect, so they keep their names when you change a
@@ -167,40 +168,43 @@ Each race ring has seven plain inverters with the same lengths as the main-ring 
 the main ring's. The tt ring is balanced at tt, the sf ring has six times the NMOS width and the fs ring three
 times the PMOS width. The ring whose N/P ratio suits the die keeps the largest swing, and its flag pump rises
 highest, because a Dickson pump's open-circuit voltage is VDD plus the number of stages times the swing less
-the drop. The ring devices are m=4, so that four ring nodes can drive the flag pump's capacitors directly. No
+the drop. The ring devices are m=16, so that six ring nodes can drive the flag pump's capacitors directly. No
 buffer sits between a ring and its pump. A buffer restores the swing and passes on its own drive rather than
 the ring's balance, and a buffered fs ring won the race at tt.
 
-Each flag pump has eight Dickson stages of 0.1 pF with diode-connected PMOS transfer devices, each in an
-n-well on its downstream node. Stages 1 and 3 are clocked from ring node 0, 2 and 4 from node 1, 5 and 7 from
-node 2 and 6 and 8 from node 3, so no ring node carries more than 0.2 pF. VL is taken from stage 6. The later
-stages feed only the set device's gate and 0.1 pF, so the flag-pump output F leads VL by unloaded stages and
-shows the ring's swing. The tt pump takes F from stage 8 and the sf and fs pumps from stage 7, so a skewed
-flag must win by about one stage's gain. With equal pumps the fs ring tied with the tt ring at tt, because a
-threefold skew costs a ring little swing at 100 mV. What this tie-break costs at sf and fs 70 C is still to be
-shown by the corner runs.
+Each flag pump has twelve Dickson stages of 0.4 pF with diode-connected NMOS transfer devices (2 um by
+0.5 um, body on VSS). Stages 1 and 3 are clocked from ring node 0, 2 and 4 from node 1, and so on to 10 and 12
+from node 5, so each of those ring nodes carries 0.8 pF. The flag output F is taken from the tap stage through
+a small diode-connected NMOS into 20 fF, so it rises at the ring's own rate. The tt pump takes F from stage
+12 and the sf and fs pumps from stage 11, so a skewed flag must win by about one stage's gain. With equal
+pumps the fs ring tied with the tt ring at tt, because a threefold skew costs a ring little swing at 100 mV.
 
-VL is a diode-OR of stage 6 of each flag pump and of VP, with a 5 pF reservoir. The OR devices are small PMOS
-(1 um by 0.5 um) with gate and n-well on VL, because a reverse-biased OR leaks at Vgs = 0. A 10 um OR from a
-VP still below VL drained VL faster than the flag pumps filled it. Each of SF and FS drives about 0.5 pF of
-switch gates in the main ring and the drivers, which the reservoir supplies. A 20 pF reservoir charged too
-slowly.
+VL is a diode-OR of the top stage of each flag pump (PMOS 4 um by 0.5 um) and of VP (PMOS 8 um by 0.5 um), with
+a 1 pF reservoir. The OR devices have gate and n-well on VL, because a reverse-biased OR leaks at Vgs = 0. On
+a skewed die VP rises slowly until a flag is set, so the winner's pump, not VP, lifts VL to the latches'
+working level. Once VP is above VL, VL follows it. Each of SF and FS drives about 0.5 pF of switch gates in the
+main ring and the drivers.
 
-Each flag has a latch on VL, an asymmetric bistable. QB is pulled to VL by a hold PMOS gated by Q and held low
-by a weak keeper NMOS gated by Q, and Q is the inverter of QB. The set path, an F-gated NMOS in series with
-two lockout NMOS gated by the other flags' QB, pulls QB low. The first set path to fire therefore locks out
-the other two. For the power-on reset both inverters are skewed toward Q low (a strong pull-down on Q and a
-weak keeper on QB), QB is tied to VL by 50 fF, and Q is loaded to VSS. While VL first rises from 0 V the only
-state it can reach is Q low, and only a set path can move it (R4). The keeper must stay weaker than the hold
-PMOS. A long NMOS is the strong device of this kit at low voltage, and a long keeper latched all three flags
-while VL crept up. The tt flag QT is latched too. It names a typical die and stops the sf and fs rings, and it
-drives no auxiliary network.
+A reference node pb sits a diode drop under VL: a diode-connected PMOS (0.6 um by 0.5 um) fed by three short
+NMOS in series, gated by VDD. The latches and the winner's stop use pb.
 
-The stop switches pull a ring node to VSS. A loser stops at once on the winner's flag, because a flag-gated
-0.5 um NMOS sinks far more than the ring can source. The winner stops on its flag in series with two short
-NMOS gated by VP, whose threshold is the highest of the kit's lv NMOS, so VP must first pass V_hold. V_hold is
-about 0.3 V at tt (race bench, CI run on 67bad41, schematic, where the winner stopped at VP near 0.3 V), below
-the 0.45 V aimed at.
+Each flag has a latch on VL, an asymmetric bistable. QB is pulled to VL by a hold PMOS gated by pb, in series
+with a PMOS gated by Q, and held low by a weak keeper NMOS gated by Q. Q is the inverter of QB. The set path
+pulls QB low. It has two NMOS on F, two lockout NMOS gated by the other flags' QB, and an enable NMOS on pb,
+which stays off until VL is near 0.15 V. The first set path to fire therefore locks out the other two. For the
+power-on reset both inverters are skewed toward Q low (a long output PMOS and a weak keeper on QB), and QB is
+tied to VL by 50 fF. While VL first rises from 0 V the only state it can reach is Q low, and only a set path
+can move it (R4). The keeper must stay weaker than the hold PMOS. A long NMOS is the strong device of this kit
+at low voltage, and a long keeper latched all three flags while VL crept up. The output NMOS are two short
+devices of 0.5 um length in series, because a set flag's output NMOS leaks from VL, which the flag pump must
+feed. The tt flag QT is latched too. It names a typical die and stops the sf and fs rings, and it drives no
+auxiliary network.
+
+The stop switches pull a ring node to VSS. Each ring first stops on the other two pumps' outputs: the first
+pump near 0.25 V stops the other two rings, so the latches then see one F rising. A loser stops on the
+winner's flag, because a flag-gated NMOS of 2 um by 0.5 um sinks far more than the ring can source. The winner
+stops on its flag in series with four short NMOS gated by pb, so VL is near 0.35 V (V_hold) before the winner
+stops. The fs ring's stop devices are three times wider, for its threefold pull-up.
 
 ## Clock drivers
 

@@ -79,7 +79,7 @@ Each note: what failed, why, and the fix. Figures are from scratch ngspice runs 
   hold PMOS 1u/0.13u (0.2 nA): the reset state is the only one a slow VL ramp reaches.
 - **The flag pumps could not charge VL.** With a 20 pF reservoir and 3.6 pF of switch gates on each flag,
   VL reached 0.1 V only after 10 ms. Fix: pti_inv switches scale with ks (about k/8), not k, so each flag
-  carries about 0.5 pF, and VL's reservoir is 5 pF.
+  carries about 0.5 pF, and VL's reservoir is 5 pF (first cut; now 1 pF, see the skewed-die note below).
 - **A reverse-biased OR device drained VL.** The 10u diode-connected PMOS from VP to VL sat at Vgs = 0 while
   VP < VL and leaked more than the flag pumps delivered (VL followed VP). Fix: all four OR devices 1u/0.5u.
 - **Buffers decided the race, not the rings' balance.** With a two-stage buffer between each race ring and
@@ -92,6 +92,30 @@ Each note: what failed, why, and the fix. Figures are from scratch ngspice runs 
   27 C), and the fs flag latched in one tt run. Fix (first cut): the sf and fs pumps feed F from stage 7,
   the tt pump from stage 8, so a skewed flag must win by about one stage's gain; its cost at sf and fs
   70 C is for the corner runs.
+- **No flag latched from cold on sf and fs dies** (race bench, sims on c399ecf: no flag at sf and fs at 0,
+  27 and 70 C; at fs the main ring swung 56 to 58 mV against 80). Cause: the eight-stage PMOS flag pumps of
+  0.1 pF stalled near 0.15 V at 70 C, VL, fed from stage 6, stayed at 0.09 to 0.19 V, and VP, which would
+  have fed VL, rose slowly because the uncompensated ring clocks the pump weakly. A flag must also stand at
+  0.2 V or more: FS forced to 0.15 V on the charger without the race gave 84.9 mV of swing at fs 70 C but
+  less VP than no flag (0.232 against 0.369 V at 16 ms; 0.2 V gave 89.1 mV and 0.535 V). Fix: race rings
+  m=16 on twelve NMOS-diode stages of 0.4 pF (0.44 V into 400 pA at fs 70 C, where 0.1 pF stages gave 0.31
+  V into 200 pA), VL ORed from each pump's top stage into 1 pF, and the latch and stop changes below.
+- **The mend's first form: VL ORed from the top stage with the first cut's latch.** The three flag
+  outputs rose close together and under the first cut's set thresholds, so no flag set on a skewed die.
+  What changed next is in the notes below: F through its own diode into 20 fF, early stops on the other
+  pumps' F, and the latch's set and hold on pb.
+- **A set path of five devices was starved at VL 0.2 V.** With a 0.15u enable, no latch set below F 0.5 V
+  at fs 0 C, fs 27 C, sf 70 C and ss 0 C (slow F ramps at fixed VL). Fix: enable 1u/0.13u; set thresholds
+  at VL 0.2 V then 0.16 V (fs 70 C) to 0.34 V (sf 0 C).
+- **A set latch's output NMOS drained VL.** One 0.15u/0.5u leaked 0.72 nA at fs 70 C and 2.5 nA at ff 70 C
+  once set (VL 0.25 V), more than the flag pump gives. Fix: two in series (0.34 and 1.15 nA); two of
+  0.15u/0.13u let every latch set at fs 70 C with VL near 0.1 V.
+- **VL sat under VP through a small VP OR.** At fs 0 C a 2u/0.5u OR left VL 76 mV under VP (0.22 against
+  0.30 V) and no flag set. Fix: 8u/0.5u, two fingers.
+- **The winning fs ring kept running.** With stop devices of m=1 the fs ring still swung 38 mV at fs 0 C
+  after the hand-over, against its threefold pull-up. Fix: the fs ring's stop devices m=3; the race at
+  fs_hot, fs 27 C and fs 0 C then latched FS with 91.2, 92.7 and 93.1 mV of main-ring swing (sims on a
+  worktree of this cell).
 
 ## Detector (first cut)
 
@@ -178,6 +202,9 @@ transistors is a make target; its result and the budget are in the budget note.
 
 ## Bench lengths
 
+- **The race bench ran to its cap once the race rings stopped late.** The stop on the last race-ring edge
+  set the end to 380 cycles past it on every pass while the end was still above the cap of 900, so a stop
+  after about cycle 520 pushed the end on for ever. Fix: the stop is taken once.
 - **A capacitor counter of ring edges undercounted.** A bench B-source that integrated the clipped
   derivative of a ring node into 1e-18 F counted 14.8 edges in 5 ms at tt where the ring made 62 (gear
   integration of a one-step current pulse). Fix: the benches count rising edges of the saved ring node in
@@ -240,7 +267,8 @@ transistors is a make target; its result and the budget are in the budget note.
   sf_hot). It stops the same way with the pacer off, with reltol 1e-4 (ff_hot) and at a 0.16 us step.
   In those runs VP fell from its preset at Vdet - 30 mV (0.71 to 0.48 V at sf_hot, 0.60 to 0.54 V at
   ff_hot), so the pump does not hold VP there (see the first item) and the row would miss anyway. Cause
-  not found.
+  not found. In the CI run of d500080, on the mended race, neither stopped: both ran their 330 cycles
+  with VP falling and EN low.
 - **A pulse generator of a fifth of the charge a pulse does not run in the macro.** A candidate cell
   (360u/0.3u switch, rhigh-timed ring; 0.61 to 1.01 pC a pulse at VDDP 0.35 to 0.5 V at tt, on-time
   6.1 to 11.2 us at tt and ss_cold in its own bench at reltol 1e-4) stops every macro bench at its first
@@ -251,6 +279,12 @@ transistors is a make target; its result and the budget are in the budget note.
   (0.60 pC, each resistor's own 0.24 pF swung once a cycle) already exceed 1.2 pC there. A ring on its own
   rail near 0.5 V, fed from the gate charge at each turn-off, halved that in a scratch deck with ideal
   regulator and level shifters (1.03 pC at 0.8 V, tt); it is not built.
+- **From the fire bench's preset at tt the take-over misses by 0.1 mV.** In the CI run of d500080 EN rose
+  at 5.12 ms (63.8 ring cycles), with VOUT at 0.029 V. Seven pulses brought VOUT past VP at 5.21 ms with
+  VP at 0.4443 V, and VOUT dipped to 0.4442 V, under the 0.4443 V release, just after the crossing. In a
+  sim of the fire bench on c399ecf, before the race was mended, EN came at 18.15 ms with VOUT at 0.031 V,
+  and the same seven pulses crossed at VP 0.4456 V with VOUT's least value 0.4453 V. The burst has about
+  1 mV of margin at tt (R15, the charge a pulse); the cold start at tt keeps the rule. Not fixed.
 - **The take-over does not yet persist for 15 ms.** make persistence at tt (fire bench held 15 ms past the
   crossing, the tree of fd269f8) took VOUT past VP at 18.23 ms and ran 20 switch pulses with VOUT rising to
   1.14 V, but EN fell at 18.476 ms with VP at 0.443 V, about the release voltage, and ngspice stopped 4 us
