@@ -75,8 +75,7 @@ reset
 * the first 50 cycles), run 380 cycles more; stop at 900 cycles in any case (VP reaches the detect
 * voltage near 450 cycles at tt and the race must be over well before). Stop also when, with the race
 * rings still running, no flag is over half of VL and VP has risen less than 5 mV over the last 100
-* cycles: VP has stalled under the detect voltage. A flag latching after that would not be counted; at
-* sf_hot and fs_hot, the corners where this stop acts, runs to the full 900 cycles latched no flag either.
+* cycles: VP has stalled under the detect voltage. A flag latching after that would not be counted.
 save v(vin) v(vp) v(sf) v(fs) v(n0n) v(tclk) v(xdut.xcore.xrace.qt) v(xdut.xcore.xrace.vl) v(xdut.xcore.xrace.rt0) v(xdut.xcore.xrace.rs0) v(xdut.xcore.xrace.rf0) v(xdut.xcore.xrace.fpt) v(xdut.xcore.xrace.fps) v(xdut.xcore.xrace.fpf) v(xdut.xcore.xring.n0) v(xdut.xcore.xring.n1) v(xdut.xcore.xring.n2) v(xdut.xcore.xring.n3) v(xdut.xcore.xring.n4) v(xdut.xcore.xring.n5) v(xdut.xcore.xring.n6) v(xdut.xcore.xring.n7) v(xdut.xcore.xring.n8) v(xdut.xcore.xring.n9) v(xdut.xcore.xring.n10) v(xdut.xcore.xring.n11) v(xdut.xcore.xring.n12)
 let t_next = 25*$per_s
 stop when v(tclk) > $&t_next
