@@ -35,7 +35,8 @@ cw6 n6 VSS 2f
 * 12 Dickson stages of 0.4 pF on ring nodes 0 to 5, two stages a node
 * 0.4 pF, not 0.1 pF: the top stage feeds VL (0.44 V into 400 pA at fs 70 C)
 * transfer NMOS 2u/0.5u, diode-connected, body on VSS
-* L 0.5u for a low threshold, so a stage settles within a race-ring period at 70 C
+* L 0.5u as in the pump runs that sized the stages; 2u drops less at 400 pA (27 against 33 mV at tt,
+* 95 against 119 mV at ss 0 C, scratch op) and is not tried in the pump
 .subckt flag_pump c0 c1 c2 c3 c4 c5 s11 s12 tap F VL VDD VSS
 xt1 VDD VDD s1 VSS sg13_lv_nmos w=2u l=0.5u
 xc1 s1 c0 cap_cmim w=16.4u l=16.4u
@@ -68,7 +69,7 @@ xto tap tap F VSS sg13_lv_nmos w=0.5u l=0.5u
 xcf F VSS cap_cmim w=3.6u l=3.6u
 
 * OR into VL from the top stage
-* 4u/0.5u, gate and n-well on VL
+* 4u/0.5u, gate and n-well on VL: 92 mV at 400 pA at tt, 59 mV at fs 70 C (1u: 125 and 95 mV, scratch op)
 * on a skewed die the winner's pump, not VP, lifts VL to the latches' working level
 xor VL VL s12 VL sg13_lv_pmos w=4u l=0.5u
 .ends flag_pump

@@ -11,17 +11,18 @@ the pump's.
 
 Status: the charger has been re-planned for start-up at the slow corner: a 20-stage Dickson ladder of
 long-channel NMOS transfer devices, one clock driver per phase and a 100 pF reservoir, with every bench's
-length counted in ring cycles or switch pulses. At tt the macro starts from cold, fires at 35.9 ms and hands
-the pulse generator to VOUT at 36.0 ms, drawing 0.62 uA from the TEG, but the take-over does not hold
-yet: in the last run of make persistence (before the race was mended) EN fell about 0.25 ms later and the
-switch stopped. From the fire bench's preset at tt the burst misses the take-over's rule by 0.1 mV. The
-start-up at ss_cold misses its rows by a wide margin: at 100 mV the first switch pulse comes at 0.72 s (331
-cycles of the 0.46 kHz ring) against 100 ms, and the burst does not wake the boost; doc/budget.md gives the
-budget and the term that binds, and doc/failures.md the three attempts. At 70 C the pump does not hold VP
-near the detect voltage. The race latches one flag from cold at every corner and at sf and fs at 0 and 27 C,
-and the main ring then swings at least 83.3 mV. The results below are from the CI run of commit d500080;
-every open item is listed in `signoff/pending`, which `make test` prints. The drawn core and the Verilog-A
-model are the next steps.
+length counted in ring cycles or switch pulses. In the CI run of commit d500080, at tt the macro starts
+from cold, fires at 35.9 ms and hands the pulse generator to VOUT at 36.0 ms, drawing 0.62 uA from the TEG;
+from the fire bench's preset at tt the burst misses the take-over's rule by 0.1 mV; the race latches one
+flag from cold at every corner and at sf and fs at 0 and 27 C, and the main ring then swings at least
+83.3 mV; and at 70 C the pump does not hold VP near the detect voltage. The take-over does not hold yet: in
+make persistence at tt (tree of fd269f8, before the race was mended) EN fell about 0.25 ms after it and the
+switch stopped. The start-up at ss_cold misses its rows by a wide margin: in make coldstart CORNER=ss_cold
+at 100 mV (tree of 30916b3, before the race was mended) the first switch pulse came at 0.72 s (331 cycles
+of the 0.46 kHz ring) against 100 ms, and the burst did not wake the boost; doc/budget.md gives the budget
+and the term that binds, and doc/failures.md the three attempts. The results below are from the CI run of
+d500080; every open item is listed in `signoff/pending`, which `make test` prints. The drawn core and the
+Verilog-A model are the next steps.
 
 ![First burst of the cold start at tt (CI run of d500080, schematic)](doc/coldstart_burst_tt.png)
 
